@@ -1,0 +1,44 @@
+// Thermometer to binary encoder of the Gunsol flash converter.
+// We capture T[15:1] on the rising CLK edge, replace each bit by the majority of itself and its two
+// neighbours (single-bubble correction), encode the corrected word straight into Gray code and register it,
+// then convert Gray to binary into D. A late or wrong comparator therefore disturbs one Gray bit only.
+module gunsol_encoder (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [15:1] thermometer,
+    output logic [3:0]  code
+);
+
+    logic [15:1] captured;
+    logic [15:1] corrected;
+    logic [3:0]  gray_next;
+    logic [3:0]  gray;
+
+    // bubble correction, T0 = 1 and T16 = 0 at the ends
+    logic [16:0] padded;
+    assign padded = {1'b0, captured, 1'b1};
+
+    for (genvar k = 1; k <= 15; k++) begin : majority
+        assign corrected[k] = (padded[k-1] & padded[k]) | (padded[k] & padded[k+1]) | (padded[k-1] & padded[k+1]);
+    end
+
+    // Gray bits from the transitions of the corrected word
+    assign gray_next[3] = corrected[8];
+    assign gray_next[2] = corrected[4] & ~corrected[12];
+    assign gray_next[1] = (corrected[2] & ~corrected[6]) | (corrected[10] & ~corrected[14]);
+    assign gray_next[0] = (corrected[1] & ~corrected[3]) | (corrected[5] & ~corrected[7])
+                        | (corrected[9] & ~corrected[11]) | (corrected[13] & ~corrected[15]);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            captured <= '0;
+            gray     <= '0;
+            code     <= '0;
+        end else begin
+            captured <= thermometer;
+            gray     <= gray_next;
+            code     <= {gray[3], gray[3] ^ gray[2], gray[3] ^ gray[2] ^ gray[1], gray[3] ^ gray[2] ^ gray[1] ^ gray[0]};
+        end
+    end
+
+endmodule
