@@ -1,7 +1,7 @@
 // Thermometer to binary encoder of the Gunsol flash converter.
 // We capture T[15:1] on the rising CLK edge, replace each bit by the majority of itself and its two
 // neighbours (single-bubble correction), encode the corrected word straight into Gray code and register it,
-// then convert Gray to binary into D. A late or wrong comparator therefore disturbs one Gray bit only.
+// then convert Gray to binary into code (D[3:0] of the macro). A late or wrong comparator therefore disturbs one Gray bit only.
 module gunsol_encoder (
     input  logic        clk,
     input  logic        rst_n,
