@@ -12,7 +12,7 @@ netlists: $(NETLISTS)
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@test -s $@
 
 test: all
