@@ -2,10 +2,20 @@
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
+VLNGGEN := $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
-.PHONY: all netlists test clean
+.PHONY: all netlists cosim test clean
 
-all: netlists
+all: netlists cosim
+
+cosim: build/cosim/gunsol_cosim.so
+
+# vlnggen names the library after the first .v file and builds it in the current folder
+build/cosim/gunsol_cosim.so: rtl/gunsol_cosim.v rtl/gunsol_encoder.sv
+	@test -n "$(VLNGGEN)" || { echo "ngspice's vlnggen script not found"; exit 1; }
+	@mkdir -p $(@D)
+	cd $(@D) && ngspice $(VLNGGEN) $(abspath rtl/gunsol_cosim.v) $(abspath rtl/gunsol_encoder.sv) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	@test -s $@
 
 netlists: $(NETLISTS)
 

@@ -1,0 +1,241 @@
+# Tests of the transient measurements in post/
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root post gunsol_post.tcl]
+set scratch [makeDirectory post_records]
+
+# Synthetic record: CLK of 5 ns with its first rising edge at 1.025 ns, halfway between two points of
+# a 50 ps grid, so that each edge crosses VDDD/2 exactly on time. D changes 25 ps after each edge to
+# the code of the sample three edges back. code_of gives the code of sample n from its input.
+proc write_record {path cycles vin_of code_of {pd_of ""}} {
+    set codes {}
+    for {set n 0} {$n < $cycles} {incr n} {
+        lappend codes [{*}$code_of $n [{*}$vin_of [edge_time $n]]]
+    }
+    set handle [open $path w]
+    puts $handle [expr {$pd_of eq "" ? " time v(clk) vin d3 d2 d1 d0" : " time v(clk) vin d3 d2 d1 d0 pd"}]
+    for {set i 0} {$i <= 100 * $cycles + 20} {incr i} {
+        set t [expr {$i * 50e-12}]
+        set since [expr {$i * 50 - 1025}]
+        set clk [expr {($since > 0 && $since % 5000 < 2500) ? 1.8 : 0.0}]
+        set index [expr {$since > 0 ? $since / 5000 : -1}]
+        set code 0
+        if {$index >= 3} {
+            set code [lindex $codes [expr {$index - 3}]]
+        }
+        set line [format "%.6e %.4f %.6f %d %d %d %d" $t $clk [{*}$vin_of $t] \
+            [expr {($code >> 3) & 1}] [expr {($code >> 2) & 1}] [expr {($code >> 1) & 1}] [expr {$code & 1}]]
+        if {$pd_of ne ""} {
+            append line [format " %.4f" [{*}$pd_of $t]]
+        }
+        puts $handle $line
+    }
+    close $handle
+    return $path
+}
+
+proc edge_time {n} {
+    return [expr {1.025e-9 + $n * 5e-9}]
+}
+
+proc run_script {name path} {
+    global root
+    set status [catch {exec tclsh [file join $root post $name.tcl] $path 2>@1} output]
+    return [list $status $output]
+}
+
+proc figure {output name} {
+    if {![regexp "$name = (\\S+)" $output -> value]} {
+        return "missing $name"
+    }
+    return $value
+}
+
+# Stimuli
+proc ideal {n vin} {
+    return [gunsol::ideal_code $vin]
+}
+proc staircase {t} {
+    # code centre k held for five cycles, k = 0..15
+    set step [expr {int(floor(($t - 1e-9 + 2.5e-9) / 25e-9))}]
+    set step [expr {min(15, max(0, $step))}]
+    return [expr {-0.375 + 0.05 * $step}]
+}
+proc ramp {t} {
+    set step [expr {int(floor(($t - 1e-9 + 2.5e-9) / 5e-9))}]
+    set step [expr {min(255, max(0, $step))}]
+    return [expr {-0.4 + ($step + 0.5) * 0.8 / 256}]
+}
+proc sine {t} {
+    return [expr {0.95 * 0.4 * sin(2 * acos(-1) * 96.875e6 * $t)}]
+}
+
+# Codes with given errors: list of {sample offset}
+proc with_errors {errors n vin} {
+    set code [gunsol::ideal_code $vin]
+    foreach {sample offset} $errors {
+        if {$n == $sample} {
+            set code [expr {min(15, max(0, $code + $offset))}]
+        }
+    }
+    return $code
+}
+
+# Ramp whose transitions are moved: list of {transition shift in steps}
+proc shifted_ramp {shifts n vin} {
+    set thresholds {}
+    for {set k 1} {$k <= 15} {incr k} {
+        set threshold [expr {-0.35 + 0.05 * ($k - 1)}]
+        foreach {transition shift} $shifts {
+            if {$transition == $k} {
+                set threshold [expr {$threshold + $shift * 0.8 / 256}]
+            }
+        }
+        lappend thresholds $threshold
+    }
+    set code 0
+    foreach threshold $thresholds {
+        if {$vin > $threshold} {
+            incr code
+        }
+    }
+    return $code
+}
+
+proc sine_late {delay errors n vin} {
+    set code [gunsol::ideal_code [sine [expr {[edge_time $n] - $delay}]]]
+    foreach {sample offset} $errors {
+        if {$n == $sample} {
+            set code [expr {$code + $offset}]
+        }
+    }
+    return $code
+}
+
+# Codes bench
+test codes-clean {ideal staircase gives no error} -body {
+    lassign [run_script codes [write_record $scratch/codes.txt 84 staircase ideal]] status output
+    list $status [figure $output code_errors] [figure $output code_samples]
+} -result {0 0 80}
+
+test codes-count {two wrong codes count two, one LSB and four LSB alike} -body {
+    lassign [run_script codes [write_record $scratch/codes.txt 84 staircase {with_errors {12 1 40 -4}}]] status output
+    figure $output code_errors
+} -result 2
+
+test codes-short {a record of fewer than 80 conversions fails} -body {
+    lassign [run_script codes [write_record $scratch/codes.txt 40 staircase ideal]] status output
+    list $status [string match "*not 80*" $output]
+} -result {1 1}
+
+# Ramp bench
+test ramp-ideal {ideal ramp has zero DNL and INL} -body {
+    lassign [run_script ramp [write_record $scratch/ramp.txt 260 ramp ideal]] status output
+    list $status [figure $output dnl_lsb] [figure $output inl_lsb]
+} -result {0 0.0000 0.0000}
+
+test ramp-known {transition 6 half an LSB late gives DNL 0.5 and INL 0.5} -body {
+    lassign [run_script ramp [write_record $scratch/ramp.txt 260 ramp {shifted_ramp {6 8}}]] status output
+    list [figure $output dnl_lsb] [figure $output inl_lsb]
+} -result {0.5000 0.5000}
+
+test ramp-sign {transition 6 a quarter LSB early gives DNL 0.25 and INL 0.25} -body {
+    lassign [run_script ramp [write_record $scratch/ramp.txt 260 ramp {shifted_ramp {6 -4}}]] status output
+    list [figure $output dnl_lsb] [figure $output inl_lsb]
+} -result {0.2500 0.2500}
+
+test ramp-worst-first {larger error on the lower transition} -body {
+    lassign [run_script ramp [write_record $scratch/ramp.txt 260 ramp {shifted_ramp {3 12 10 4}}]] status output
+    list [figure $output dnl_lsb] [figure $output inl_lsb]
+} -result {0.7500 0.7500}
+
+test ramp-worst-last {larger error on the upper transition} -body {
+    lassign [run_script ramp [write_record $scratch/ramp.txt 260 ramp {shifted_ramp {3 4 10 12}}]] status output
+    list [figure $output dnl_lsb] [figure $output inl_lsb]
+} -result {0.7500 0.7500}
+
+# Sine bench
+test sine-clean {ideal codes of a sine sampled 150 ps late fit with no error and a positive delay} -body {
+    lassign [run_script sine [write_record $scratch/sine.txt 70 sine {sine_late 150e-12 {}}]] status output
+    set delay [figure $output fitted_delay_ps]
+    list $status [figure $output max_error_lsb] [expr {abs($delay - 150) <= 20}]
+} -result {0 0 1}
+
+test sine-three {one code 3 LSB off reads 3} -body {
+    lassign [run_script sine [write_record $scratch/sine.txt 70 sine {sine_late 0 {33 3}}]] status output
+    figure $output max_error_lsb
+} -result 3
+
+test sine-worst-first {3 LSB early in the record and 2 LSB late reads 3} -body {
+    lassign [run_script sine [write_record $scratch/sine.txt 70 sine {sine_late 0 {10 -3 40 2}}]] status output
+    figure $output max_error_lsb
+} -result 3
+
+test sine-worst-last {2 LSB early in the record and 3 LSB late reads 3} -body {
+    lassign [run_script sine [write_record $scratch/sine.txt 70 sine {sine_late 0 {10 2 40 -3}}]] status output
+    figure $output max_error_lsb
+} -result 3
+
+# Wake bench
+proc released {t} {
+    return [expr {$t < 20.02e-9 ? 1.8 : 0.0}]
+}
+proc centre10 {t} {
+    return 0.125
+}
+proc awake_from {first gaps n vin} {
+    if {$n < $first || $n in $gaps} {
+        return 0
+    }
+    return 10
+}
+
+test wake-known {correct from the sample at edge 8 on} -body {
+    # the code of edge 8 reaches D at edge 11 (56.025 ns), 36 ns after PD fell at 20.025 ns
+    lassign [run_script wake [write_record $scratch/wake.txt 40 centre10 {awake_from 8 {}} released]] status output
+    list $status [figure $output wake_ns]
+} -result {0 36.00}
+
+test wake-run {a wrong code after six correct ones restarts the count} -body {
+    lassign [run_script wake [write_record $scratch/wake.txt 40 centre10 {awake_from 6 {12}} released]] status output
+    figure $output wake_ns
+} -result 61.00
+
+test wake-never {no run of 16 correct codes prints a failing figure} -body {
+    lassign [run_script wake [write_record $scratch/wake.txt 40 centre10 {awake_from 30 {}} released]] status output
+    figure $output wake_ns
+} -result 1e6
+
+# Bad records
+test missing-record {a missing record fails} -body {
+    lindex [run_script ramp $scratch/nothing.txt] 0
+} -result 1
+
+test garbled-record {a number that does not parse fails} -body {
+    set path [write_record $scratch/garbled.txt 84 staircase ideal]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle [regsub {\n(\S+) } $text "\nx.y3 "]
+    close $handle
+    lassign [run_script codes $path] status output
+    list $status [string match "*not a number*" $output]
+} -result {1 1}
+
+test truncated-record {a short line fails} -body {
+    set path [write_record $scratch/truncated.txt 84 staircase ideal]
+    set handle [open $path a]
+    puts $handle "1e-6 1.8"
+    close $handle
+    lassign [run_script codes $path] status output
+    list $status [string match "*fields*" $output]
+} -result {1 1}
+
+test no-pd-edge {a wake record without a PD release fails} -body {
+    lindex [run_script wake [write_record $scratch/codes.txt 40 centre10 {awake_from 8 {}} {apply {t {return 1.8}}}]] 0
+} -result 1
+
+cleanupTests
