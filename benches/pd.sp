@@ -1,4 +1,6 @@
 * Gunsol power-down: VDDA and REFP currents with PD high, CLK running and the sine applied
+.include $ROOT/spice/gunsol_frontend.spice
+.include $ROOT/spice/gunsol_comparator_array.spice
 .include $ROOT/spice/gunsol_core.spice
 .include $ROOT/spice/gunsol_adc.spice
 .include $ROOT/benches/converter_stimulus.spice
@@ -6,17 +8,21 @@
 VSIN vin 0 SIN(0 0.38 96.875meg)
 VPD pd_src 0 {vddd}
 
-.tran 50p {t0 + 110u / fclk_mhz}
-.save i(VDDA) i(VREFP)
-
-.meas tran idda avg i(VDDA) from={t0 + 10u / fclk_mhz} to={t0 + 110u / fclk_mhz}
-.meas tran irefp avg i(VREFP) from={t0 + 10u / fclk_mhz} to={t0 + 110u / fclk_mhz}
+.csparam average_start = {t0 + 10u / fclk_mhz}
+.csparam stop = {t0 + 110u / fclk_mhz}
 
 .control
-run
+save i(VDDA) i(VREFP)
+tran 50p $&stop
+
+* Averages over 100 cycles
+meas tran idda avg i(VDDA) from=$&average_start to=$&stop
+meas tran irefp avg i(VREFP) from=$&average_start to=$&stop
 let idd_ua = -idda * 1e6
-let iref_ua = -irefp * 1e6
+* A leak out of REFP wastes the reference just as one into it does
+let iref_ua = abs(irefp) * 1e6
 echo "idd_ua = $&idd_ua"
 echo "iref_ua = $&iref_ua"
+quit
 .endc
 .end
