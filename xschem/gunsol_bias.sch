@@ -9,42 +9,42 @@ C {devices/ipin.sym} -400 -380 0 0 {name=p2 lab=PDA_B}
 C {devices/opin.sym} -400 -360 0 0 {name=p3 lab=NBIAS}
 C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=VDDA}
 C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M4 L=0.5 W=5 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M4 L=1 W=4 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=PB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=PB}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDDA}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDA}
-T {W=5 L=0.5: 18.75 uA near 0.25 V overdrive} 40 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M3 L=0.5 W=5 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {lvt W=4 L=1: PB high enough to keep M2 saturated at ss_cold, L for supply rejection} 40 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M3 L=1 W=4 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l5 lab=NG}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=PB}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l7 lab=VDDA}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 lab=VDDA}
 T {same as M4, 1:1 loop mirror} 440 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M5 L=0.5 W=5 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M5 L=1 W=4 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l9 lab=NBIAS}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=PB}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l11 lab=VDDA}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=VDDA}
 T {same as M4: 18.75 uA into the NBIAS diode} 840 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M7 L=0.5 W=40 nf=8 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l13 lab=BD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M7 L=1 W=32 nf=8 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l13 lab=NBIAS}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=PBK}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l15 lab=VDDA}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=VDDA}
-T {8 x M5: 150 uA kick, gate on PB only during the kick} 1240 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2 L=0.5 W=4 nf=4 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {8 x M5: 150 uA into NBIAS, gate on PB only during the kick} 1240 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2 L=1 W=8 nf=4 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l17 lab=PB}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=NG}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l19 lab=NS}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l20 lab=VSSA}
-T {4 x M1, the beta multiplier ratio} 40 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M1 L=0.5 W=1 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {4 x M1, the beta multiplier ratio, L=1 for supply rejection} 40 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M1 L=1 W=2 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l21 lab=NG}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l22 lab=NG}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l23 lab=VSSA}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l24 lab=VSSA}
-T {W=1 L=0.5: same as the NBIAS diode} 440 190 0 0 0.2 0.2 {}
+T {W=2 L=1: loop diode, L=1 for supply rejection} 440 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M6 L=0.5 W=1 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l25 lab=NBIAS}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l26 lab=NBIAS}
@@ -56,24 +56,24 @@ C {devices/lab_pin.sym} 1220 170 0 0 {name=l29 lab=BD}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l30 lab=NBIAS}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l31 lab=VSSA}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l32 lab=VSSA}
-T {8 x M6 on the same node as M7, so the kick settles where NBIAS will} 1240 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 400 0 0 {name=R1 L=12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {8 x M6, balances M7 so the kick settles where NBIAS will} 1240 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 400 0 0 {name=R1 L=12.64 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l33 lab=NS}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l34 lab=VSSA}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l35 lab=VSSA}
-T {L=15: sets 18.75 uA, current tracks 1/R} 40 390 0 0 0.2 0.2 {}
+T {L=12.64: 18.75 uA in the NBIAS diode at tt, current tracks 1/R} 40 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M9 L=0.15 W=1 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l36 lab=NBIAS}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l37 lab=KICK}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l38 lab=BD}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l39 lab=VSSA}
-T {W=1 L=0.15: carries only the M7 - M10 difference} 1240 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M8 L=0.15 W=1 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=1 L=0.15: joins M10 to NBIAS during the kick} 1240 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=M8 L=0.15 W=2 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l40 lab=PB}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l41 lab=KICK}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l42 lab=PBK}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l43 lab=VSSA}
-T {W=1 L=0.15: no DC current, joins PBK to PB during the kick} 1640 -10 0 0 0.2 0.2 {}
+T {lvt W=2: passes PB near 0.7 V at ss_cold during the kick} 1640 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M15 L=8 W=0.42 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l44 lab=SN}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l45 lab=PDA}
@@ -86,12 +86,12 @@ C {devices/lab_pin.sym} 1980 200 0 0 {name=l49 lab=NG}
 C {devices/lab_pin.sym} 2020 230 0 0 {name=l50 lab=VSSA}
 C {devices/lab_pin.sym} 2020 200 0 0 {name=l51 lab=VSSA}
 T {a fifth of M1: lets go above 5 uA of loop current} 2040 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=M17 L=0.5 W=0.42 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=M17 L=1 W=0.42 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 370 0 0 {name=l52 lab=PB}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l53 lab=SN}
-C {devices/lab_pin.sym} 2020 430 0 0 {name=l54 lab=NG}
+C {devices/lab_pin.sym} 2020 430 0 0 {name=l54 lab=VSSA}
 C {devices/lab_pin.sym} 2020 400 0 0 {name=l55 lab=VSSA}
-T {minimum W: injects PB into NG, L for leakage} 2040 390 0 0 0.2 0.2 {}
+T {minimum W: pulls PB down while SN is high, L for leakage} 2040 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=M14 L=0.5 W=0.42 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 570 0 0 {name=l56 lab=SN}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l57 lab=PDA}
@@ -191,12 +191,12 @@ C {devices/lab_pin.sym} 2380 800 0 0 {name=l118 lab=PB}
 C {devices/lab_pin.sym} 2420 770 0 0 {name=l119 lab=PDA}
 C {devices/lab_pin.sym} 2420 800 0 0 {name=l120 lab=PDA}
 T {W=6 L=5: 250 fF, drops PB by about 1 V at release} 2440 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=M29 L=0.5 W=0.42 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=M29 L=0.15 W=2 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 230 0 0 {name=l121 lab=PBK}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l122 lab=KICK}
 C {devices/lab_pin.sym} 1620 170 0 0 {name=l123 lab=VDDA}
 C {devices/lab_pin.sym} 1620 200 0 0 {name=l124 lab=VDDA}
-T {turns M7 off outside the kick, opens after M8} 1640 190 0 0 0.2 0.2 {}
+T {W=2 L=0.15: turns M7 off fast at the end of the kick, or NBIAS overshoots} 1640 190 0 0 0.2 0.2 {}
 T {beta multiplier and NBIAS branch} 0 -150 0 0 0.4 0.4 {}
 T {release kick} 1200 -150 0 0 0.4 0.4 {}
 T {start-up} 2000 -150 0 0 0.4 0.4 {}

@@ -1,3 +1,71 @@
 # Design failures
 
-No design work has been simulated yet, so no failure is recorded.
+Each entry is a failure met while designing, with its cause and the fix that went in. Figures are
+from schematic simulations with `signoff sim` at the corner named.
+
+## Bias
+
+**Slow start at PD release.** The first bias took about 70 ns to start at tt and had not started
+after 600 ns at ss_cold. The gate line PB of the beta multiplier, loaded by the gate of the 8x kick
+mirror, had to slew down from VDDA on the start-up circuit's trickle current. MOS coupling
+capacitors from PDA to PB and from PDA_B to NG now set the loop near its operating point at the edge,
+and the kick mirror's gate joins PB only while the kick lasts.
+
+**Step at the end of the kick.** With separate switches in the kick's source and sink paths, NBIAS
+stepped down by 29 mV when the kick ended, because the two 150 uA paths opened at slightly different
+times. The kick PMOS and NMOS now meet at one node, and a single switch to NBIAS carries only their
+difference.
+
+**Model check abort at ss.** The start-up pull-up PMOS at W=0.42, L=20 fails BSIM4's parameter check
+at ss (negative Pclm) and aborts the run. Its length is now 8 um.
+
+**Start-up fault not caught.** Removing the start-up's injecting device did not fail bias_startup at
+tt, because the beta multiplier leaves its zero-current state by itself from subthreshold current
+when VDDA passes about 0.9 V on both supply ramps. A planted start-up fault has to be a slip that
+the bench can see by its own definition.
+
+## Comparator and clock
+
+**First stage too fast.** With the first tail at W=2, L=0.15, the first-stage drains fell to ground
+in about 60 ps, before the inverted clock had turned the second tail on, so the input difference was
+lost and 5 mV decisions came out inverted. The first tail is now W=0.5, L=0.5 (about 300 ps of
+integration) with W=2 intermediate devices.
+
+**PMOS leakage in power-down.** pfet_01v8 at L=0.15 leaks 150 to 200 nA/um at ff_hot, against 0.2
+to 0.4 nA/um for the NMOS, so the first comparator, clock gate and level shifter drew 13 uA in
+power-down. Every PMOS in those cells is now at L=0.2 (about 1 nA/um), and the three cells draw
+0.055 uA.
+
+**Slow clock buffer.** With L=0.2 PMOS devices, a NAND and three inverters took 339 to 375 ps from CLK
+to CLKC at ss_cold, and wider devices did not help because each PMOS-driven edge takes about 100 ps.
+A large NAND and one inverter give 187 ps.
+
+**Latch load slows the decision.** A larger NOR latch or output inverter took the 5 mV resolve time
+at ss_cold from 1.40 ns to 1.45 to 1.53 ns, because their gates load the regenerating nodes. They
+are kept small, and the speed comes from a W=6 second tail and W=3 latch PMOS devices (1.09 ns).
+
+## Benches
+
+**Every transient ran twice.** A deck with a `.tran` line and `run` in its control block, or with
+netlist `.meas` lines, ran its transient twice in batch mode, doubling the cost of the whole-converter
+benches. The analyses now run from the control block, with the stop times passed in by `.csparam`,
+and the block ends with `quit`.
+
+## Bias, second pass
+
+**Dead state in the start-up.** The first start-up device joined PB to NG. At ss_cold the PMOS and
+NMOS thresholds add up to more than VDDA, so with the injector fully on the loop could rest at
+0.11 uA (1.60 V, ss_cold), and a 1 uA push into NG for 100 ns did not free it. The injector now
+pulls PB to VSSA, and DC sweeps of VDDA find no stuck point at any corner.
+
+**Supply sensitivity.** Regular-Vt PMOS devices needed 1.27 V of Vsg at ss_cold, which left M2 only
+0.26 V of Vds, so the current moved about 65%/V with VDDA and the 1 ms ramp entered the 5% band
+2.7 us after VDDA reached 95%. The loop devices are now lvt PMOS at L=1, and the current at 95% of
+VDDA is within 3.4% of its final value at ss_cold.
+
+**Stalled kick.** The NMOS pass devices of the kick nearly cut off at 0.7 to 0.9 V at ss_cold, so
+NBIAS with 1.5 pF was still 166 mV short 35 ns after release. The kick PMOS now drives NBIAS directly,
+with an lvt pass device.
+
+**Kick overshoot.** Once the kick PMOS fed NBIAS directly, a weak turn-off device left it on after
+the kick ended, and NBIAS overshot by about 150 mV. The turn-off device is now W=2, L=0.15.
