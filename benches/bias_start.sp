@@ -1,4 +1,5 @@
 * Bias start-up: PD release, then 10 us and 1 ms VDDA ramps with PD held low
+.include $ROOT/spice/gunsol_frontend.spice
 
 .param trel = 20n
 .param pdon = 1
@@ -16,53 +17,25 @@ Rpdab pdab_drive pdab 50
 
 Xbias pda pdab nbias vdda_bias 0 gunsol_bias
 
-* Load: 22 stand-in preamplifier tails, to be replaced by the frontend
+* Load: the frontend's 22 tails, with the inputs at VCM and the ladder fed through 10 Ohm
+Vrefp refp_source 0 1.35
+Rrefp refp_source refp 10
+Crefp refp 0 10p
+Vrefn refn_source 0 0.85
+Rrefn refn_source refn 10
+Crefn refn 0 10p
+Vcm cm 0 1.10
+Rinp cm inp 100
+Rinn cm inn 100
+Xfront inp inn refp refn pda nbias
++ cp1 cp2 cp3 cp4 cp5 cp6 cp7 cp8 cp9 cp10 cp11 cp12 cp13 cp14 cp15
++ cn1 cn2 cn3 cn4 cn5 cn6 cn7 cn8 cn9 cn10 cn11 cn12 cn13 cn14 cn15
++ vdda 0 gunsol_frontend
+
+* One replica tail from NBIAS, whose current is the figure
 Vtail vdda tsense 0
 Rload1 tsense tail1 5k
 Xtail1 tail1 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload2 vdda tail2 5k
-Xtail2 tail2 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload3 vdda tail3 5k
-Xtail3 tail3 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload4 vdda tail4 5k
-Xtail4 tail4 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload5 vdda tail5 5k
-Xtail5 tail5 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload6 vdda tail6 5k
-Xtail6 tail6 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload7 vdda tail7 5k
-Xtail7 tail7 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload8 vdda tail8 5k
-Xtail8 tail8 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload9 vdda tail9 5k
-Xtail9 tail9 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload10 vdda tail10 5k
-Xtail10 tail10 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload11 vdda tail11 5k
-Xtail11 tail11 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload12 vdda tail12 5k
-Xtail12 tail12 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload13 vdda tail13 5k
-Xtail13 tail13 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload14 vdda tail14 5k
-Xtail14 tail14 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload15 vdda tail15 5k
-Xtail15 tail15 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload16 vdda tail16 5k
-Xtail16 tail16 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload17 vdda tail17 5k
-Xtail17 tail17 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload18 vdda tail18 5k
-Xtail18 tail18 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload19 vdda tail19 5k
-Xtail19 tail19 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload20 vdda tail20 5k
-Xtail20 tail20 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload21 vdda tail21 5k
-Xtail21 tail21 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Rload22 vdda tail22 5k
-Xtail22 tail22 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-* End of the stand-in load
 
 .control
 set wr_singlescale

@@ -24,6 +24,28 @@ tt, because the beta multiplier leaves its zero-current state by itself from sub
 when VDDA passes about 0.9 V on both supply ramps. A planted start-up fault has to be a slip that
 the bench can see by its own definition.
 
+## Frontend
+
+**Ladder tap R0 left floating.** The ladder has both REFN and R0 as ports, but a net in xschem has one
+name, so with the bottom segment ending on R0 the REFN port was joined to nothing and every tap sat
+at REFP. R0 is now taken from REFN through a segment-sized res_high_po that carries only gate current
+and serves as the end dummy of the ladder.
+
+**End thresholds pulled inwards.** With 2.5 kOhm chain resistors (half the load) the thresholds of
+comparators 1 and 15 were 11.7 mV inside their ideal values at tt and 13.6 mV at ff_hot. Near the ends
+of the array the neighbouring preamplifiers are partly saturated and only one dummy terminates the
+chain, so the chain carries current there. Chain resistors equal to the load (4.5 kOhm) give 5.7 mV at
+tt and still average the offsets by about 1.6.
+
+**Tail headroom at ss_cold.** With input pairs of W=24 lvt the tails kept 33 mV of Vds - Vdsat at
+ss_cold and VCM 1.05 V, because the dummy preamplifier 0 has both gates near 0.85 V there. Input
+pairs of W=48 keep 54 mV, and the bandwidth at ss_cold falls from 640 to 490 MHz.
+
+**Gain spread with a fixed bias voltage.** A bench bias of a fixed voltage across res_high_po gave a
+gain of 10.7 dB at ss_cold and 7.8 dB at ff_hot, because the input pairs run in moderate inversion
+where gm/I falls with temperature. A PTAT voltage across the resistor, as from a beta multiplier in
+weak inversion, gives 8.9 to 9.7 dB. The real bias must keep gm x RL constant in the same way.
+
 ## Comparator and clock
 
 **First stage too fast.** With the first tail at W=2, L=0.15, the first-stage drains fell to ground
