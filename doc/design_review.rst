@@ -15,3 +15,110 @@ the test or run that now covers the case, and says plainly where that run does n
      - Severity
      - Fix
      - Covered by
+   * - R1
+     - A glitch-free CLK gate on VDDA retimes PD with CLK, so its latch toggles in power-down and
+       draws about 3.2 uA at ff, 1.98 V, 125 C and 200 MHz, which with leakage exceeds 5 uA.
+     - high
+     - Static NAND in gunsol_clkgen with the PDA_B device at the bottom of the NMOS stack. Runt
+       CLKC pulses at PD edges are accepted, because those samples are discarded.
+     - pd bench with CLK at 200 MHz and the sine applied, row pd_current at ff_hot.
+   * - R2
+     - PD arrives at VDDD level. With VDDA at 1.98 V and VDDD at 1.62 V a VDDD high leaves 0.36 V
+       on the PMOS of every VDDA gate it drives, several microamps at ff and 125 C, while corners
+       with VDDD equal to VDDA pass.
+     - high
+     - gunsol_pdshift takes PD into VDDA with a cross-coupled shifter, with no static current at
+       any pairing of the supplies.
+     - Row pd_current at vddd 1.62 and 1.98 V. The codes bench at split supplies belongs to the
+       crossings, which have not been run yet.
+   * - R3
+     - An NMOS ladder switch at REFN has a threshold near 0.78 V at ss and -40 C, about 1 kOhm in
+       series with the ladder. The span shrinks by 17% and the end-point DNL and INL hide it.
+     - high
+     - PMOS switch at REFP, 480 um wide, about 19 Ohm at ss_cold. Benches drive the reference
+       through 10 Ohm, and the codes bench prints the span.
+     - Rows function and sine at every corner, the span printed by the codes bench and row
+       frontend_span. Codes at VCM 1.05 and 1.15 V belong to the crossings, not run yet.
+   * - R4
+     - A start-up that acts only on the PD release edge does nothing on a slow supply ramp with
+       PD held low, so the loop stays at zero current.
+     - high
+     - Level-sensitive start-up in gunsol_bias that injects while the loop carries less than a
+       few microamps and is disabled only by PD. The release kick is kept as an accelerator.
+     - bias_start runs on 10 us and 1 ms ramps with PD low (row bias_startup). Simulation showed
+       that this loop also leaves its zero state by itself on both ramps at every corner, so a
+       removed injector is not caught. The planted fault is a sense device on the wrong net,
+       which keeps the injector on and fails bias_startup at all three corners.
+   * - R5
+     - At VCM 1.00 V the tails keep only 20 to 70 mV at ss, 1.62 V, -40 C. A wide tail loads NBIAS
+       with 3.5 pF and the wake takes about 190 ns, or leaks about 1.9 uA at minimum L.
+     - high
+     - VCM 1.10 V, lvt input pairs, tails W=4 L=0.5, NBIAS load about 0.27 pF, a kick sized
+       for up to 1.5 pF.
+     - frontend bench, row frontend_headroom at ss_cold and VCM 1.05 V, rows wake and
+       pd_current. Headroom at tt and ff_hot with VCM 1.05 V is below 50 mV (listed).
+   * - R6
+     - At ff, T changes about 0.2 ns after CLK while the encoder's clock tree adds 0.3 to 0.5 ns,
+       so its capture of one sample can take bits of the next. d_cosim has no clock tree.
+     - medium
+     - The comparator bench prints the window in which T changes (t_early_ns, t_late_ns) for the
+       encoder's SDC.
+     - Rows comparator_capture and comparator_early. The encoder's flow and its SDC are not built
+       yet, so rows logic_hold_fast and logic_setup_slow stay pending.
+   * - R7
+     - A sine bench that counts codes beyond 1 LSB passes one crest sample 3 LSB off.
+     - medium
+     - max_error_lsb is the largest code error of the 64 codes after one fitted delay. The delay is
+       fitted for the most exactly matching codes, because a least-squares or largest-error fit
+       moves the reference until a single 3 LSB code reads 2.
+     - tests/post.test, case sine-three and the two worst-order cases.
+   * - R8
+     - On the 3.125 mV ramp grid a transition can be off by a whole step, and a model with an
+       ideal ladder misses the 7 mV that the reference impedance moves threshold 15.
+     - medium
+     - The ramp samples at step centres. The model's thresholds are to come from a DC sweep of
+       the ladder and frontend with the bench's reference impedance.
+     - The ramp bench samples at step centres. The model and its agreement row are not built
+       yet.
+   * - R9
+     - The plan's run time assumed 20 ps steps throughout, and clock and latch edges can double it.
+     - medium
+     - The whole-converter decks were timed, and the run-time table was redone from them.
+     - doc/runtime.md.
+   * - R10
+     - On a supply ramp the bias cannot be within 5% until VDDA is near its final value, so
+       start_ns had no valid starting point.
+     - medium
+     - start_ns runs from VDDA at 95% of its final value to the tail current entering and staying
+       within 5%, and is 0 where it is already there.
+     - post/bias_start_lib.tcl and tests/bias_start.test.
+   * - R11
+     - Without mismatch the converter gives correct codes at about 1% of bias current, while a die
+       with 9 mV of comparator offset needs about 15%, so a nominal wake figure is optimistic.
+     - medium
+     - The wake row runs three fixed-seed mismatch samples at every corner, and the bench prints
+       the settled NBIAS beside the wake time so that each sample shows its own mismatch.
+     - Row wake.
+   * - R12
+     - The SDC's minimum input delay came from the 5 mV decision, the slowest there is. A strongly
+       driven comparator at ff and -40 C changes T much earlier, and the flow reports positive
+       hold slack while bits of the next sample are captured.
+     - high
+     - t_early_ns is measured with the saturated preamplifier swing at ff, -40 C, VDDA 1.98 V and
+       VDDD 1.62 V. t_late_ns stays at 5 mV.
+     - Row comparator_early (at least 0.40 ns, the minimum input delay the encoder's SDC is to
+       carry). The SDC and rows logic_hold_slow and logic_hold_fast are not built yet.
+   * - R13
+     - On a 1 ms ramp a start-up that lets go too early leaves the loop at a trickle, and start_ns
+       measured against its own final value reads 0.
+     - high
+     - Each ramp run is timed against the settled current of the PD-release run of the same deck,
+       and a final current more than 5% away from it prints a failing start_ns.
+     - Row bias_startup, tests/bias_start.test (a ramp stuck at a trickle), and the planted
+       start-up fault.
+   * - R14
+     - No row showed that power-down disconnects the ladder. A switch gate tied to VSSA passes
+       every other bench while the ladder draws 100 uA from the reference in power-down.
+     - high
+     - The pd bench also measures the current at REFP.
+     - Row pd_reference, at most 1 uA at ff_hot at both ends of VDDD.
