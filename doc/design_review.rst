@@ -121,4 +121,6 @@ the test or run that now covers the case, and says plainly where that run does n
        every other bench while the ladder draws 100 uA from the reference in power-down.
      - high
      - The pd bench also measures the current at REFP.
-     - Row pd_reference, at most 1 uA at ff_hot at both ends of VDDD.
+     - Row pd_reference, at most 1 uA at ff_hot at both ends of VDDD, and the planted fault
+       that ties the switch gate to VSSA (pd_current still passes at 0.49 uA, pd_reference reads
+       110 uA).

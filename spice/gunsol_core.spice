@@ -17,6 +17,6 @@ xarray CP1 CP2 CP3 CP4 CP5 CP6 CP7 CP8 CP9 CP10 CP11 CP12 CP13 CP14 CP15
 + CLKC T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + VDDA VSSA VDDD VSSD gunsol_comparator_array
 
-* Frontend and array carry their own route loads; NBIAS runs the length of the preamplifier row
+* NBIAS route from the bias to the preamplifier row; the frontend and array carry their own loads
 CNBIAS NBIAS VSSA 20f
 .ends gunsol_core

@@ -1,6 +1,6 @@
 # Block ports
 
-The port order of each subcircuit, fixed before the blocks are drawn so that the levels above can be written against it. The blocks themselves are not built yet.
+The port order of each subcircuit. The levels above the leaf cells are written against these orders, so a change here is a change in every netlist above it.
 
 - gunsol_ladder: REFP REFN PDA R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 VDDA VSSA. Ten equal res_high_po segments, R0 at REFN, R10 at the top, a PMOS switch (gate PDA, nwell VDDA) between REFP and R10, 20 Ohm or less at ss_cold.
 - gunsol_preamp: INP INN RP RN NBIAS OUTP OUTN VDDA VSSA. Pair A compares INP with RP, pair B compares RN with INN; OUTP - OUTN is positive when (INP - INN) > (RP - RN). Preamplifier j gets RP = R(j), RN = R(10-j).
