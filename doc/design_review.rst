@@ -122,5 +122,5 @@ the test or run that now covers the case, and says plainly where that run does n
      - high
      - The pd bench also measures the current at REFP.
      - Row pd_reference, at most 1 uA at ff_hot at both ends of VDDD, and the planted fault
-       that ties the switch gate to VSSA (pd_current still passes at 0.49 uA, pd_reference reads
-       110 uA).
+       that ties the switch gate to VSSA. In the pd bench at ff_hot on the schematic with that patch,
+       pd_current still passed at 0.49 uA while pd_reference read 110 uA.

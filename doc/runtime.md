@@ -25,3 +25,7 @@ In all, the spec check took about 10,000 CPU seconds (168 CPU minutes) and 21.4 
 time, and the planted faults another half a minute. The plan's estimate of 155 CPU minutes was
 close. The stretch ramp at 250 MS/s is 45% of the total, so it is the first candidate to move into
 a make target if CI grows towards its limit.
+
+The CI script on a clean clone of the same tree took 24.3 minutes of wall time on 8 cores (1,440
+seconds to the end of `signoff run`, of which 1,360 in the spec check and 72 in the two planted
+faults) and 181 CPU minutes, well inside CI's 120-minute limit.
