@@ -14,6 +14,26 @@ proc gunsol::fail {message} {
     return -code error "gunsol post: $message"
 }
 
+# Record named on the command line, or the bench's own in its run folder
+proc gunsol::record_path {name} {
+    global argv env
+    if {[llength $argv] > 0} {
+        return [lindex $argv 0]
+    }
+    if {![info exists env(SIGNOFF_DIR)]} {
+        fail "no record given and SIGNOFF_DIR is not set"
+    }
+    return [file join $env(SIGNOFF_DIR) $name]
+}
+
+# Body of a post script at global level; any error stops the script with exit code 1
+proc gunsol::run {body} {
+    if {[catch {uplevel #0 $body} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
+
 # Record file
 proc gunsol::read_record {path} {
     if {![file readable $path]} {

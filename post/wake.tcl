@@ -1,13 +1,9 @@
 # PD release to the first of 16 consecutive correct codes at D
 source [file join [file dirname [info script]] gunsol_post.tcl]
-source [file join [file dirname [info script]] record_path.tcl]
 
-if {[catch {
-    set record [gunsol::read_record [record_path wake.txt]]
+gunsol::run {
+    set record [gunsol::read_record [gunsol::record_path wake.txt]]
     set wake [gunsol::wake_time $record [gunsol::samples $record] 16]
-} message]} {
-    puts stderr $message
-    exit 1
 }
 
 # A converter that never wakes prints a figure far above the limit instead of failing the run
