@@ -24,8 +24,9 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=480 nf=48 ad="expr{int(
 C {devices/lab_pin.sym} 20 30 2 0 {name=l1 lab=R10}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l2 lab=REFP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=PDA}
-C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=VDDA}
+C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=REFP}
 T {W=480 nf=48: 19 Ohm at ss_cold with Vgs -1.3 V, for a span of 0.99. Minimum L, because in power-down the gate sits 0.6 V above REFP} 60 40 0 0 0.2 0.2 {}
+T {n-well on REFP: on VDDA the drain junction would conduct from the reference whenever VDDA ramps or dips below REFP} 60 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 0 200 0 0 {name=R10 L=3.12 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 170 2 0 {name=l5 lab=R10}
 C {devices/lab_pin.sym} 0 230 2 0 {name=l6 lab=R9}
