@@ -1,21 +1,41 @@
-* Gunsol wake: PD released from zero bias with DC at the centre of code 10
+* Gunsol wake: code 5 converted, PD asserted until NBIAS is at zero, input moved to code 10, PD released
 .include $ROOT/spice/gunsol_frontend.spice
 .include $ROOT/spice/gunsol_comparator_array.spice
 .include $ROOT/spice/gunsol_core.spice
 .include $ROOT/spice/gunsol_adc.spice
 .include $ROOT/benches/converter_stimulus.spice
 
-* Release halfway between two sampling edges
-.param release = {t0 + 2.5u / fclk_mhz}
+* Sleep and release halfway between two sampling edges, input moved in the middle of the sleep
+.param sleep = {t0 + 8.5u / fclk_mhz}
+.param release = {t0 + 16.5u / fclk_mhz}
+.param move = {(sleep + release) / 2}
 
-VVIN vin 0 0.125
-VPD pd_src 0 PWL(0 {vddd} {release - 50p} {vddd} {release + 50p} 0)
+* The latches hold their last decision through power-down, so the input changes while the
+* converter sleeps and a held code cannot pass as a correct one.
+VVIN vin 0 PWL(0 -0.125 {move} -0.125 {move + 100p} 0.125)
+VPD pd_src 0 PWL(0 0 {sleep - 50p} 0 {sleep + 50p} {vddd} {release - 50p} {vddd} {release + 50p} 0)
 
+.csparam sleep_start = {sleep}
+.csparam release_start = {release}
 .csparam stop = {release + 200n}
+.csparam logic_high = {vddd / 2}
 
 .control
 save v(clk) v(vin) v(d3) v(d2) v(d1) v(d0) v(pd_src) v(xadc.xcore.nbias)
 tran 20p $&stop
+
+* Code held before the sleep, which must be 5
+meas tran d3_held find v(d3) at=$&sleep_start
+meas tran d2_held find v(d2) at=$&sleep_start
+meas tran d1_held find v(d1) at=$&sleep_start
+meas tran d0_held find v(d0) at=$&sleep_start
+let code_before_sleep = 8 * (d3_held gt logic_high) + 4 * (d2_held gt logic_high) + 2 * (d1_held gt logic_high) + (d0_held gt logic_high)
+echo "code_before_sleep = $&code_before_sleep"
+
+* NBIAS must be at zero when PD is released
+meas tran nbias_release find v(xadc.xcore.nbias) at=$&release_start
+let nbias_release_mv = abs(nbias_release) * 1000
+echo "nbias_release_mv = $&nbias_release_mv"
 
 * Settled NBIAS, an analog figure that shows each mismatch sample
 meas tran nbias_level find v(xadc.xcore.nbias) at=$&stop
