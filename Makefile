@@ -30,3 +30,47 @@ test: all
 
 clean:
 	rm -rf build
+
+# Crossings, outside CI: each block's shortest bench where the specification's ranges cross.
+# Every run keeps its own folder and printout in build/crossings, and a run that misses a row
+# or fails is recorded there with its exit status instead of stopping the others.
+CONFIG := signoff/gunsol.toml
+PASSIVES := signoff/crossings/gunsol_passives.toml
+BLOCK_BENCHES := frontend bias_start comparator codes
+
+crossing_ss_hot := $(CONFIG) --corner ss_cold --at temp=125
+crossing_ff_cold_low := $(CONFIG) --corner ff_hot --at temp=-40 --at vdd=1.62 --at vddd=1.62
+crossing_vdda_high := $(CONFIG) --corner tt --at vdd=1.98 --at vddd=1.62
+crossing_vddd_high := $(CONFIG) --corner tt --at vdd=1.62 --at vddd=1.98
+crossing_ss_cold_res_low := $(PASSIVES) --corner ss_cold_res_low
+crossing_ff_hot_res_high := $(PASSIVES) --corner ff_hot_res_high
+crossing_vcm_low := $(CONFIG) --corner tt,ss_cold,ff_hot --at vcm=1.05
+crossing_vcm_high := $(CONFIG) --corner tt,ss_cold,ff_hot --at vcm=1.15
+
+# VCM reaches only the benches that take the input common mode
+crossing_benches_vcm_low := frontend codes
+crossing_benches_vcm_high := frontend codes
+crossing_benches_vdda_high := $(BLOCK_BENCHES) pd
+crossing_benches_vddd_high := $(BLOCK_BENCHES) pd
+
+CROSSINGS := ss_hot ff_cold_low vdda_high vddd_high ss_cold_res_low ff_hot_res_high vcm_low vcm_high
+crossing_benches = $(or $(crossing_benches_$(1)),$(BLOCK_BENCHES))
+
+define crossing_run
+build/crossings/$(1)/$(2).log: all
+	@mkdir -p $$(@D)
+	signoff sim $$(crossing_$(1)) $(2) -j 1 --out build/crossings/$(1)/$(2) > $$@ 2>&1; echo "exit status $$$$?" >> $$@
+CROSSING_LOGS += build/crossings/$(1)/$(2).log
+endef
+$(foreach c,$(CROSSINGS),$(foreach b,$(call crossing_benches,$(c)),$(eval $(call crossing_run,$(c),$(b)))))
+
+.PHONY: crossings mismatch
+crossings: $(CROSSING_LOGS)
+	@grep -H -e 'missed' -e 'not measured' -e 'exit status [1-9]' $(CROSSING_LOGS) || echo "every crossing run met its rows"
+
+# Mismatch, outside CI: 30 fixed-seed samples of the ramp and 10 of the wake at tt
+mismatch: all
+	@mkdir -p build/mismatch
+	signoff sim $(CONFIG) ramp --corner tt --samples 30 --out build/mismatch/ramp > build/mismatch/ramp.log 2>&1; echo "exit status $$?" >> build/mismatch/ramp.log
+	signoff sim $(CONFIG) wake --corner tt --samples 10 --out build/mismatch/wake > build/mismatch/wake.log 2>&1; echo "exit status $$?" >> build/mismatch/wake.log
+	@cat build/mismatch/ramp.log build/mismatch/wake.log
