@@ -23,38 +23,4 @@ xcomp15 CP15 CN15 CLKC T15 VDDA VSSA VDDD VSSD gunsol_comparator
 xdummy_low VSSA VSSA VSSA dummy_low_t VDDA VSSA VDDD VSSD gunsol_comparator
 xdummy_high VSSA VSSA VSSA dummy_high_t VDDA VSSA VDDD VSSD gunsol_comparator
 
-* CLKC route along the row, about 100 fF in all
-cclkc1 CLKC VSSA 7f
-cclkc2 CLKC VSSA 7f
-cclkc3 CLKC VSSA 7f
-cclkc4 CLKC VSSA 7f
-cclkc5 CLKC VSSA 7f
-cclkc6 CLKC VSSA 7f
-cclkc7 CLKC VSSA 7f
-cclkc8 CLKC VSSA 7f
-cclkc9 CLKC VSSA 7f
-cclkc10 CLKC VSSA 7f
-cclkc11 CLKC VSSA 7f
-cclkc12 CLKC VSSA 7f
-cclkc13 CLKC VSSA 7f
-cclkc14 CLKC VSSA 7f
-cclkc15 CLKC VSSA 7f
-
-* T routes to the encoder
-ct1 T1 VSSD 5f
-ct2 T2 VSSD 5f
-ct3 T3 VSSD 5f
-ct4 T4 VSSD 5f
-ct5 T5 VSSD 5f
-ct6 T6 VSSD 5f
-ct7 T7 VSSD 5f
-ct8 T8 VSSD 5f
-ct9 T9 VSSD 5f
-ct10 T10 VSSD 5f
-ct11 T11 VSSD 5f
-ct12 T12 VSSD 5f
-ct13 T13 VSSD 5f
-ct14 T14 VSSD 5f
-ct15 T15 VSSD 5f
-
 .ends gunsol_comparator_array

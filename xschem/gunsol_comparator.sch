@@ -148,14 +148,14 @@ C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=M23 L=0.15 W=1 nf=1 ad="expr{i
 C {devices/lab_pin.sym} 820 970 0 0 {name=l89 lab=SHB}
 C {devices/lab_pin.sym} 820 1030 0 0 {name=l90 lab=VSSD}
 C {devices/lab_pin.sym} 780 1000 0 0 {name=l91 lab=Q}
-C {devices/lab_pin.sym} 820 1000 0 0 {name=l92 lab=VSSD}
-T {W=1: overpowers the PMOS at VDDA 1.62 V, VDDD 1.98 V} 860 990 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 1000 0 0 {name=l92 lab=VSSA}
+T {W=1: overpowers the PMOS at VDDA 1.62 V, VDDD 1.98 V. Body on VSSA, which owns every substrate tap} 860 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=M24 L=0.15 W=1 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 970 0 0 {name=l93 lab=SH}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l94 lab=VSSD}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l95 lab=QB}
-C {devices/lab_pin.sym} 1220 1000 0 0 {name=l96 lab=VSSD}
-T {W=1: overpowers the PMOS at VDDA 1.62 V, VDDD 1.98 V} 1260 990 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 1000 0 0 {name=l96 lab=VSSA}
+T {W=1: overpowers the PMOS at VDDA 1.62 V, VDDD 1.98 V. Body on VSSA, which owns every substrate tap} 1260 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M25 L=0.2 W=0.42 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l97 lab=SHB}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l98 lab=VDDD}
@@ -178,5 +178,5 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M28 L=0.15 W=0.5 nf=1 ad="exp
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l109 lab=T}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l110 lab=VSSD}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l111 lab=SHB}
-C {devices/lab_pin.sym} 1220 1200 0 0 {name=l112 lab=VSSD}
-T {W=0.5: T into the encoder flip-flop and its route} 1260 1190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l112 lab=VSSA}
+T {W=0.5: T into the encoder flip-flop and its route. Body on VSSA, which owns every substrate tap} 1260 1190 0 0 0.2 0.2 {}
