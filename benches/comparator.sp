@@ -1,6 +1,5 @@
 Gunsol comparator: resolve time and T window in the array, clocked through clkgen
 
-.include $ROOT/spice/gunsol_comparator_array.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vcm = {vdd - 0.42}

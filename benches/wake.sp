@@ -1,6 +1,5 @@
 * Gunsol wake: PD released from zero bias with DC at the centre of code 10
 .include $ROOT/spice/gunsol_frontend.spice
-.include $ROOT/spice/gunsol_comparator_array.spice
 .include $ROOT/spice/gunsol_core.spice
 .include $ROOT/spice/gunsol_adc.spice
 .include $ROOT/benches/converter_stimulus.spice

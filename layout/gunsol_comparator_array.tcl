@@ -264,7 +264,7 @@ device M25 pfet_01v8 0.42 0.2 1.6 21.42 down
 
 # Sources on the rails
 tie M1 a VSSA [lindex $rail_a 0]
-foreach {name term} {M13 a M9 b M7 a M10 a M14 b} { tie $name $term VSSA [lindex $rail_a 1] }
+foreach {name term} {M13 a M9 b M7 b M10 a M14 b} { tie $name $term VSSA [lindex $rail_a 1] }
 foreach {name term} {M4 a M8A b M6 a M8B a M5 b} { tie $name $term VDDA [lindex $rail_b 0] }
 foreach {name term} {M15 b M19 a} { tie $name $term VDDA [lindex $rail_b 1] }
 foreach {name term} {M18 b M17 b M21 a M22 a} { tie $name $term VSSA [lindex $rail_c 0] }
@@ -289,7 +289,10 @@ net TAIL - {{M2 b 2.35} {M1 b 2.35} {M3 a 2.35}}
 net CLKC 0 {{M1 g 1.825} {M6 g 8.7} {M4 g 9.34} {M5 g 9.34}} 0
 net DP -4.0 {{M2 a 1.6} {M9 g 6.175} {M4 b 10.2}}
 net DN 4.0 {{M3 b 1.6} {M10 g 6.175} {M5 a 10.2}}
-net CLKB 0.8 {{M7 b 4.15} {M8A g 7.18} {M8B g 7.18} {M6 b 10.0}}
+# CLKB runs on two spines, one each side of the centre, so that DP and DN see the same clock
+# coupling. A one-sided spine gave the extracted comparator more than 5 mV of offset.
+net CLKB -0.8 {{M7 a 4.15} {M8A g 7.18} {M8B g 7.18}} 10.0
+net CLKB 0.8 {{M8A g 7.18} {M8B g 7.18} {M6 b 10.0}} 4.15
 net TAIL2 - {{M11 b 8.2} {M8A a 8.2} {M8B b 8.2} {M12 a 8.2}}
 
 # Latch outputs, each crossing once to the far half's gates
