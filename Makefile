@@ -27,8 +27,9 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@test -s $@
 
-# The script takes a second, so it always runs; a Tcl error leaves no GDS behind
-layout:
+# The script takes a second, so it always runs; a Tcl error leaves no GDS behind. LVS compares
+# the array with the comparator's netlist, so that comes along.
+layout: build/xschem/gunsol_comparator.spice
 	@mkdir -p build/layout
 	rm -f build/layout/gunsol_comparator_array.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gunsol_comparator_array.tcl < /dev/null > build/layout/magic.log 2>&1
