@@ -1,8 +1,4 @@
-# Gunsol comparator array: one comparator unit drawn once, placed between two end dummies
-
-# The unit is a column of transistor rows between horizontal supply rails, mirrored about its
-# centre line so that the input pair and the latch halves are symmetric. Nets run on metal 2
-# stubs into metal 3 spines; the CLKC tree below the row is metal 4 with metal 3 drops.
+# Gunsol comparator array: one comparator unit, placed fifteen times between two end dummies
 
 snap internal
 box 0 0 1um 1um
@@ -92,6 +88,9 @@ proc definition {model w l} {
 proc device {name model w l x rail_edge direction} {
     set definition [definition $model $w $l]
     load gunsol_comparator
+
+    # where the generator puts the diffusion centre against the cell origin, and how far beyond the
+    # diffusion its gate contact sits
     if {[string match n* $model]} {
         set centre -0.155
         set contact 0.275
@@ -114,8 +113,7 @@ proc device {name model w l x rail_edge direction} {
     select clear
     set offset [expr {$l / 2.0 + 0.145}]
     set ::device($name) [dict create x $x a [expr {$x - $offset}] b [expr {$x + $offset}] \
-        bottom $bottom top [expr {$bottom + $w}] gate $gate pad [expr {max(0.29, $l - 0.04)}] \
-        direction $direction]
+        bottom $bottom top [expr {$bottom + $w}] gate $gate direction $direction]
 }
 
 proc terminal {name term} {
@@ -143,9 +141,8 @@ proc tie {name term net rail_edge} {
 # Gate contacts joined in metal 1, or one carried to another height
 proc bar {net first second} {
     set x [dict get $::device($first) x]
-    set half [expr {0.29 / 2}]
-    shape m1 $net [expr {$x - $half}] [expr {[dict get $::device($first) gate] - 0.115}] \
-        [expr {$x + $half}] [expr {[dict get $::device($second) gate] + 0.115}]
+    shape m1 $net [expr {$x - 0.145}] [expr {[dict get $::device($first) gate] - 0.115}] \
+        [expr {$x + 0.145}] [expr {[dict get $::device($second) gate] + 0.115}]
 }
 
 proc extend {net name y} {
@@ -156,7 +153,7 @@ proc extend {net name y} {
 
 # A net: each terminal gets a via at the height given and a metal 2 stub to the net's spine, a
 # metal 3 line at spine_x. With spine_x "-" the stubs are one metal 2 line. reach stretches the
-# spine to a unit edge.
+# spine to further heights, such as a unit edge.
 proc net {name spine_x connections {reach {}}} {
     set xs {}
     set ys {}

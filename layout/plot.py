@@ -1,4 +1,4 @@
-# Generates doc/comparator_array.png from the array's GDS (make layout-png); the PNG is not drawn by hand
+# Draws doc/comparator_array.png from the array's GDS for make layout-png. The PNG is generated, so edit this and not the picture.
 import os
 import sys
 
@@ -6,7 +6,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
-width = int(sys.argv[3]) if len(sys.argv) > 3 else 1600
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 1400
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")

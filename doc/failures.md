@@ -91,3 +91,13 @@ with an lvt pass device.
 
 **Kick overshoot.** Once the kick PMOS fed NBIAS directly, a weak turn-off device left it on after
 the kick ended, and NBIAS overshot by about 150 mV. The turn-off device is now W=2, L=0.15.
+
+## Layout
+
+**Extracted comparator stuck on one side.** The first extraction of the drawn array decided the same
+way at +5 mV and -5 mV, so comparator 8's T moved only on the full-swing cycle and resolve_ns read
+10.9 ns at tt. CLKB ran on a single spine right of the centre line and shielded DN from the CLKC
+wiring, so DP had 0.32 fF to CLKC and 0.05 fF to CLKB while DN had 0.20 fF to each, and the clock
+edge kicked DP and DN apart by tens of millivolts. CLKB now runs on two spines, one each side of the
+centre, with M7's drain on the left and M6's on the right. DP and DN read 0.215 and 0.208 fF to CLKC
+and 0.201 and 0.198 fF to CLKB, and resolve_ns is 1.137 ns at tt.
