@@ -9,7 +9,7 @@ The port order of each subcircuit. The levels above the leaf cells are written a
 - Tail device interface with the bias: every preamplifier tail is sky130_fd_pr__nfet_01v8 W=4 L=0.5 (nf may split it) carrying 75 uA at the NBIAS level that gunsol_bias delivers. gunsol_bias makes NBIAS as the gate of a diode-connected nfet_01v8 W=1 L=0.5 carrying a quarter of a tail current (18.75 uA at tt), and that current tracks 1/R of res_high_po (constant-gm beta multiplier), so gm x RL of the preamplifier stays near 9 dB. NBIAS is loaded by 22 tail gates (11 preamplifiers, 2 tails each), 1.5 pF at most.
 - gunsol_bias: PDA PDA_B NBIAS VDDA VSSA. In power-down (PDA high) NBIAS is pulled to VSSA and no branch carries current.
 - gunsol_pdshift: PD PDA PDA_B VDDA VSSA VDDD VSSD. PD is a VDDD-level input; PDA follows PD at VDDA level, PDA_B is its complement; no static current at any pairing of the supplies (VDDA and VDDD each 1.62 to 1.98 V, independent).
-- gunsol_clkgen: CLK PDA_B CLKC VDDA VSSA. Static NAND of CLK (VDDD level) with PDA_B, PDA_B transistor at the bottom of the NMOS stack, then the buffer that drives CLKC (17 comparator clock inputs).
+- gunsol_clkgen: CLK PDA_B CLKC VDDA VSSA. Static NAND of CLK (VDDD level) with PDA_B, PDA_B transistor at the bottom of the NMOS stack, then the buffer that drives CLKC (15 comparator clock inputs).
 - gunsol_comparator: INP INN CLKC T VDDA VSSA VDDD VSSD. Double-tail dynamic comparator evaluating on the rising CLKC edge, resetting while CLKC is low, local CLKC inverter, NOR SR latch that holds the decision through reset, output buffer on VDDD. T is high when INP > INN at the rising edge.
-- gunsol_comparator_array (SPICE): CP1..CP15 CN1..CN15 CLKC T1..T15 VDDA VSSA VDDD VSSD. Fifteen comparators and one dummy at each end (inputs tied, clock held low).
+- gunsol_comparator_array (drawn in layout/, netlist in spice/): CP1..CP15 CN1..CN15 CLKC T1..T15 VDDA VSSA VDDD VSSD. Fifteen comparators and one dummy at each end (inputs tied, clock held low), so CLKC drives fifteen clock inputs.
 - Input common mode 1.10 V (1.05 to 1.15 V); REFP = VCM + 0.25 V, REFN = VCM - 0.25 V; full scale 0.8 V differential, 1 LSB 50 mV.
