@@ -1,10 +1,14 @@
 Gunsol frontend: thresholds, gain, bandwidth, tail headroom, ladder span, power-down current
 
 .param vcm=1.10
-.param vbias=0.1865
 .include $ROOT/spice/gunsol_frontend.spice
+.include $ROOT/spice/gunsol_comparator_array.spice
 
 vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+* sense sources, so the bias and the array can be told apart in VDDA
+vidd_bias vdda vdda_bias 0
+vidd_array vdda vdda_array 0
 
 * reference through its output impedance
 vrefp refp_src 0 {vcm+0.25}
@@ -22,61 +26,31 @@ einn inn_src cm vd 0 -0.5
 rinp inp_src inp 100
 rinn inn_src inn 100
 
-* power-down, 50 Ohm source with 100 ps edges
-vpda pda_src 0 dc 0 pulse(0 {vdd} 5n 100p 100p 1 2)
-rpda pda_src pda 50
+* PD at VDDD level, 50 Ohm source with 100 ps edges
+vpd pd_src 0 dc 0 pulse(0 {vddd} 5n 100p 100p 1 2)
+rpd pd_src pd 50
 
-* NBIAS from a diode fed with 18.75 uA at tt
-* The current is PTAT over res_high_po, as from a beta multiplier in weak
-* inversion. A fixed voltage over the resistor spreads the gain over 2.9 dB.
-vbias_on bias_on 0 dc 1 pulse(1 0 5n 100p 100p 1 2)
-ebias bias_ref 0 nbias 0 1
-bbias bias_top bias_ref v = {vbias} * (temper + 273.15) / 300.15 * v(bias_on)
-xrbias bias_top nbias 0 sky130_fd_pr__res_high_po_0p69 l=20 mult=1
-xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
-xoff nbias pda 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+* level shifter and bias, wired as in the core
+xpdshift pd pda pdab vdda 0 vddd 0 gunsol_pdshift
+xbias pda pdab nbias vdda_bias 0 gunsol_bias
+cnbias_route nbias 0 20f
 
 xfe inp inn refp refn pda nbias
 + cp1 cp2 cp3 cp4 cp5 cp6 cp7 cp8 cp9 cp10 cp11 cp12 cp13 cp14 cp15
 + cn1 cn2 cn3 cn4 cn5 cn6 cn7 cn8 cn9 cn10 cn11 cn12 cn13 cn14 cn15
 + vdda 0 gunsol_frontend
 
-* comparator inputs
-ccp1 cp1 0 10f
-ccn1 cn1 0 10f
-ccp2 cp2 0 10f
-ccn2 cn2 0 10f
-ccp3 cp3 0 10f
-ccn3 cn3 0 10f
-ccp4 cp4 0 10f
-ccn4 cn4 0 10f
-ccp5 cp5 0 10f
-ccn5 cn5 0 10f
-ccp6 cp6 0 10f
-ccn6 cn6 0 10f
-ccp7 cp7 0 10f
-ccn7 cn7 0 10f
-ccp8 cp8 0 10f
-ccn8 cn8 0 10f
-ccp9 cp9 0 10f
-ccn9 cn9 0 10f
-ccp10 cp10 0 10f
-ccn10 cn10 0 10f
-ccp11 cp11 0 10f
-ccn11 cn11 0 10f
-ccp12 cp12 0 10f
-ccn12 cn12 0 10f
-ccp13 cp13 0 10f
-ccn13 cn13 0 10f
-ccp14 cp14 0 10f
-ccn14 cn14 0 10f
-ccp15 cp15 0 10f
-ccn15 cn15 0 10f
+* comparators in reset, CLKC held low
+rclkc clkc 0 50
+xarray cp1 cp2 cp3 cp4 cp5 cp6 cp7 cp8 cp9 cp10 cp11 cp12 cp13 cp14 cp15
++ cn1 cn2 cn3 cn4 cn5 cn6 cn7 cn8 cn9 cn10 cn11 cn12 cn13 cn14 cn15
++ clkc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ vdda_array 0 vddd 0 gunsol_comparator_array
 
 .control
 * thresholds from a DC sweep of the differential input
 save v(cp1) v(cn1) v(cp2) v(cn2) v(cp3) v(cn3) v(cp4) v(cn4) v(cp5) v(cn5) v(cp6) v(cn6) v(cp7) v(cn7) v(cp8) v(cn8) v(cp9) v(cn9) v(cp10) v(cn10) v(cp11) v(cn11) v(cp12) v(cn12) v(cp13) v(cn13) v(cp14) v(cn14) v(cp15) v(cn15)
-dc vdiff -0.45 0.45 2m
+dc vdiff -0.45 0.45 5m
 let worst = 0
 let k = 1
 dowhile k <= 15
@@ -96,10 +70,12 @@ print thr_error_mv
 
 * preamplifier 5 at its crossing: output common mode, gain and bandwidth
 alter vdiff dc = $mid_crossing
-save v(cp8) v(cn8)
+save v(cp8) v(cn8) v(nbias) i(vidd_bias)
 op
 let out_cm_v = (v(cp8) + v(cn8)) / 2
-print out_cm_v
+let nbias_mv = 1000 * v(nbias)
+let bias_ua = 1e6 * i(vidd_bias)
+print out_cm_v nbias_mv bias_ua
 
 * NBIAS load of the 22 tail gates
 let gates = vector(22)
@@ -178,10 +154,10 @@ let span = (v(xfe.r10) - v(xfe.r0)) / (v(refp_src) - v(refn_src))
 let swing_v = v(cp2) - v(cn2)
 print span swing_v
 
-* power-down current of VDDA and REFP, averaged over 100 ns
-save i(vdda) i(vrefp)
+* power-down current of VDDA and REFP, averaged over 100 ns, the array apart
+save i(vdda) i(vrefp) i(vidd_array)
 tran 0.5n 200n
-let isupply = -(i(vdda) + i(vrefp))
+let isupply = -(i(vdda) + i(vrefp)) - i(vidd_array)
 meas tran ipd avg isupply from=100n to=200n > /dev/null
 let idd_ua_pd = 1e6 * ipd
 print idd_ua_pd
