@@ -94,39 +94,43 @@ the kick ended, and NBIAS overshot by about 150 mV. The turn-off device is now W
 
 ## Bias on its real load
 
+Figures marked DC come from operating points of the bias and frontend alone, outside `signoff sim`
+(schematic, same kit corners); the others are from the frontend and bias_start benches.
+
 **Gain drift with the corner.** With the frontend bench on gunsol_bias instead of the ideal PTAT
-source, the gain of preamplifier 5 was 7.9 dB at ss_cold and 11.0 dB at ff_hot (schematic, frontend
-bench). The loop devices carried 12 to 28 uA at a current density far above that of the input pairs,
-so gm x RL of the pairs did not follow 1/R1. A PTAT current alone does not fix it either: the ideal
-source gave 7.7 dB at ff, -40 C and 10.4 dB at ss, 125 C, because the pairs sit in moderate
-inversion. The loop diode M1 is now an lvt device at about the current density of the input pairs,
-and gm x RL stays within 8.2 to 9.8 dB over the corners and crossings.
+source, the gain of preamplifier 5 was 7.9 dB at ss_cold and 11.0 dB at ff_hot. The loop devices
+carried 12 to 28 uA at a current density far above that of the input pairs, so gm x RL of the pairs
+did not follow 1/R1. A PTAT current alone does not fix it either: the ideal source gave 7.7 dB at
+ff, -40 C and 10.4 dB at ss, 125 C (DC), because the pairs sit in moderate inversion. The loop
+diode M1 is now an lvt device at about the current density of the input pairs, and the gain stays
+within 8.2 to 9.8 dB over the corners and crossings.
 
 **NBIAS diode narrower than the tail fingers.** With the NBIAS diode at W=1 and the tails in 2 um
-fingers, the tail current moved 10% against the diode current between ss_cold and ff_hot, from the
-narrow-width threshold shift. The diode is now one 2 um finger (W=2, L=0.5) and carries half a tail
-current, 37.5 uA at tt, and the spread of the ratio is below 1%.
+fingers, the tail current moved 10% against the diode current between ss_cold and ff_hot (DC), from
+the narrow-width threshold shift. The diode is now one 2 um finger (W=2, L=0.5) and carries half a
+tail current, 37.5 uA at tt, and the ratio moves by less than 1%.
 
-**Loop current following VDDA.** With M2's drain on PB, its Vds followed VDDA and the loop current
-rose 12% from 1.62 to 1.98 V at ff, -40 C (1 dB of gain). An lvt cascode diode stacked on M1 fixed
-the Vds of M2 but took the headroom of M3 at ss_cold, so M3 left saturation and the tail current at
-95% of VDDA was 5.3% below its final value; the 1 ms ramp at ss_cold entered the band 2.6 us late.
-The cascode is now a native device (nfet_03v3_nvt) with its gate on NG, which holds the drain of M2
-a little below NG and leaves M3 1 V of Vsd at ss_cold.
+**Loop current following VDDA.** With the drain of M2 on PB, its Vds followed VDDA and the loop
+current rose 12% from 1.62 to 1.98 V at ff, -40 C (DC), about 1 dB of gain. An lvt cascode diode
+stacked on M1 fixed the Vds of M2 but took the headroom of M3 at ss_cold, so M3 left saturation and
+the tail current at 95% of VDDA was 5.3% below its final value (DC); the 1 ms ramp at ss_cold entered
+the 5% band 2.6 us late. The cascode is now a native device (nfet_03v3_nvt) with its gate on NG,
+which holds the drain of M2 a little below NG and leaves M3 about 1 V of Vsd at ss_cold.
 
 **Coupling capacitor slowing the loop.** The release capacitor M28 sits in accumulation on PB after
-the release and tripled the loop's time constant (4 to 15 ns at tt), so NBIAS crept towards its
-value for 100 ns. M28 now reaches PB through the switch M31, which DLY opens once the kick has begun.
+the release and tripled the loop's time constant, from 4 to 15 ns at tt (DC step into PB), so NBIAS
+crept towards its value for 100 ns. M28 now reaches PB through the switch M31, which DLY opens once
+the kick has begun.
 
-**Longer PMOS for the mirror ratio.** PMOS mirror devices at L=2 and L=4 halved the gain's VDDA
-dependence, but the gate area on PB slowed the loop to a 10 ns time constant and NBIAS missed its
-3 mV band at 35 ns. The mirror stays at L=1.
+**Longer PMOS for the mirror ratio.** PMOS mirror devices at L=2 and L=4 halved the VDDA dependence
+of the gain (DC), but their gate area on PB slowed the loop to a 10 ns time constant, and NBIAS
+missed its 3 mV band 35 ns after release. The mirror stays at L=1.
 
 **Kick missing after a short sleep.** DLY recharged in power-down only through M18 (W=0.42, L=0.5)
 into the 300 fF of M20, so after 10 ns asleep at ss_cold the kick never fired and NBIAS reached its
-3 mV band 36.5 ns after release. M18 is now W=2, L=0.2 and charges DLY within 5 ns at ss_cold, and
+3 mV band 36.5 ns after release. M18 is now W=2, L=0.2 and charges DLY within 5 ns at ss_cold, so
 the kick fires after any sleep.
 
 **Slow DC sweep at ss_cold.** With the comparator array on the frontend outputs, every point of the
 2 mV DC sweep at ss_cold needed gmin stepping, and one frontend run took five minutes. The sweep now
-steps 5 mV; the crossings are interpolated between points where the output difference is linear.
+steps 5 mV, and each crossing is interpolated between points where the output difference is linear.
