@@ -81,9 +81,10 @@ $(foreach c,$(CROSSINGS),$(foreach b,$(call crossing_benches,$(c)),$(eval $(call
 crossings: $(CROSSING_LOGS)
 	@grep -H -e 'missed' -e 'not measured' -e 'exit status [1-9]' $(CROSSING_LOGS) || echo "every crossing run met its rows"
 
-# Mismatch, outside CI: 30 fixed-seed samples of the ramp and 10 of the wake at tt
+# Mismatch, outside CI: 30 fixed-seed samples of the 200 MS/s ramp and 10 of the wake at tt.
+# fclk_mhz is set so that the stretch row at 250 MS/s does not double the ramp runs.
 mismatch: all
 	@mkdir -p build/mismatch
-	signoff sim $(CONFIG) ramp --corner tt --samples 30 --out build/mismatch/ramp > build/mismatch/ramp.log 2>&1; echo "exit status $$?" >> build/mismatch/ramp.log
+	signoff sim $(CONFIG) ramp --corner tt --samples 30 --at fclk_mhz=200 --out build/mismatch/ramp > build/mismatch/ramp.log 2>&1; echo "exit status $$?" >> build/mismatch/ramp.log
 	signoff sim $(CONFIG) wake --corner tt --samples 10 --out build/mismatch/wake > build/mismatch/wake.log 2>&1; echo "exit status $$?" >> build/mismatch/wake.log
 	@cat build/mismatch/ramp.log build/mismatch/wake.log
