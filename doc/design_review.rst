@@ -124,3 +124,61 @@ the test or run that now covers the case, and says plainly where that run does n
      - Row pd_reference, at most 1 uA at ff_hot at both ends of VDDD, and the planted fault
        that ties the switch gate to VSSA. In the pd bench at ff_hot on the schematic with that patch,
        pd_current still passed at 0.49 uA while pd_reference read 110 uA.
+
+A review of the first circuit, on its netlists, benches and waveforms, found five more cases that
+the benches did not show, although that circuit met every transistor row on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The frontend bench biased the preamplifiers from a behavioural PTAT source and loaded them
+       with ideal 10 fF capacitors. With gunsol_bias in its place the gain was 7.9 dB at ss_cold and
+       VCM 1.05 V and 10.0 dB at ff, 125 C, VDDA 1.62 V, VCM 1.15 V, because the loop's diode ran
+       well above weak inversion.
+     - high
+     - BIAS_FIX
+     - BIAS_COVER
+   * - R16
+     - The ladder switch's n-well was on VDDA with its source on REFP, so whenever VDDA ramped or
+       dipped below REFP the junction conducted. REFP sourced 12.8 mA at VDDA = 0 on the 10 us ramp.
+     - high
+     - The switch's n-well is on REFP, its own source (gunsol_ladder).
+     - bias_start's ramps run with the reference present and print the peak REFP current,
+       held by row bias_refp_peak at 0.2 mA or less at every corner. REFP_FIGURES Row pd_reference
+       rerun after the change: 0.00014 uA at ff_hot at both ends of VDDD (pd bench, schematic
+       with the extracted array, `signoff sim ... pd --corner ff_hot`).
+   * - R17
+     - The comparator array's SPICE held 30 ideal wire capacitors and was included directly by six
+       decks, so a drawn array had no path into the benches, and a capacitance-only extraction keeps
+       CLKC one node, so a simulated skew would always read 0.
+     - high
+     - The array is drawn in Magic Tcl (layout/), its wire estimates are gone, and it is a listed
+       cell with its layout in both configurations, so every bench simulates its extraction. CLKC
+       runs over a balanced tree from one point, and doc/layout.md works the skew from the route's
+       R and C (0.38 ps against the 10 ps budget).
+     - `signoff run signoff/gunsol_array.toml`: DRC clean, LVS matched, row comparator_extracted
+       1.78 ns at ss_cold (extracted), and the planted fault that leaves comparator 15's clock
+       drop out, caught by LVS.
+   * - R18
+     - The SR latches keep their decision through power-down, so a wake bench whose input equals
+       the held code counts held states as correct codes.
+     - medium
+     - The wake bench converts the centre of code 5 first, holds PD for 40 ns, moves the input to
+       the centre of code 10 during the sleep and then releases PD.
+     - Row wake on that bench with three mismatch samples at every corner, with rows
+       wake_held_code (code 5 just before the sleep) and wake_nbias_zero (NBIAS at the release,
+       10 mV or less).
+   * - R19
+     - DLY recharged in power-down only through M18 (W=0.42, L=0.5) into the 300 fF of M20, so after
+       a 10 ns sleep at ss_cold the kick never fired and NBIAS reached its 3 mV band 36.5 ns after
+       release.
+     - medium
+     - DLY_FIX
+     - DLY_COVER

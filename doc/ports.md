@@ -2,11 +2,11 @@
 
 The port order of each subcircuit. The levels above the leaf cells are written against these orders, so a change here is a change in every netlist above it.
 
-- gunsol_ladder: REFP REFN PDA R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 VDDA VSSA. Ten equal res_high_po segments, R0 at REFN, R10 at the top, a PMOS switch (gate PDA, nwell VDDA) between REFP and R10, 20 Ohm or less at ss_cold.
+- gunsol_ladder: REFP REFN PDA R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 VDDA VSSA. Ten equal res_high_po segments, R0 at REFN, R10 at the top, a PMOS switch (gate PDA, n-well on REFP) between REFP and R10, 20 Ohm or less at ss_cold.
 - gunsol_preamp: INP INN RP RN NBIAS OUTP OUTN VDDA VSSA. Pair A compares INP with RP, pair B compares RN with INN; OUTP - OUTN is positive when (INP - INN) > (RP - RN). Preamplifier j gets RP = R(j), RN = R(10-j).
 - gunsol_interp: OP0..OP10 ON0..ON10 MP0..MP9 MN0..MN9 VSSA (all OP first, then ON, then MP, then MN). Midpoint MPi/MNi between preamplifier outputs i and i+1 on each side.
 - gunsol_frontend (SPICE): INP INN REFP REFN PDA NBIAS CP1..CP15 CN1..CN15 VDDA VSSA. Comparator k input: odd k takes midpoint (k+1)/2, even k takes preamplifier k/2+1. Threshold of comparator k is -0.35 + 0.05(k-1) V differential.
-- Tail device interface with the bias: every preamplifier tail is sky130_fd_pr__nfet_01v8 W=4 L=0.5 (nf may split it) carrying 75 uA at the NBIAS level that gunsol_bias delivers. gunsol_bias makes NBIAS as the gate of a diode-connected nfet_01v8 W=1 L=0.5 carrying a quarter of a tail current (18.75 uA at tt), and that current tracks 1/R of res_high_po (constant-gm beta multiplier), so gm x RL of the preamplifier stays near 9 dB. NBIAS is loaded by 22 tail gates (11 preamplifiers, 2 tails each), 1.5 pF at most.
+- Tail device interface with the bias: every preamplifier tail is sky130_fd_pr__nfet_01v8 W=4 L=0.5 in 2 um fingers carrying 75 uA at the NBIAS level that gunsol_bias delivers. gunsol_bias makes NBIAS as the gate of a diode-connected nfet_01v8 W=2 L=0.5 (one 2 um finger, so its narrow-width threshold shift matches the tails') carrying half a tail current (37.5 uA at tt). That current comes from a constant-gm beta multiplier whose lvt loop diode runs at about the current density of the input pairs, on the same res_high_po as the loads, so gm x RL of the preamplifier stays near 9 dB. NBIAS is loaded by 22 tail gates (11 preamplifiers, 2 tails each), 1.5 pF at most.
 - gunsol_bias: PDA PDA_B NBIAS VDDA VSSA. In power-down (PDA high) NBIAS is pulled to VSSA and no branch carries current.
 - gunsol_pdshift: PD PDA PDA_B VDDA VSSA VDDD VSSD. PD is a VDDD-level input; PDA follows PD at VDDA level, PDA_B is its complement; no static current at any pairing of the supplies (VDDA and VDDD each 1.62 to 1.98 V, independent).
 - gunsol_clkgen: CLK PDA_B CLKC VDDA VSSA. Static NAND of CLK (VDDD level) with PDA_B, PDA_B transistor at the bottom of the NMOS stack, then the buffer that drives CLKC (15 comparator clock inputs).
