@@ -143,15 +143,24 @@ the benches did not show, although that circuit met every transistor row on the 
        VCM 1.05 V and 10.0 dB at ff, 125 C, VDDA 1.62 V, VCM 1.15 V, because the loop's diode ran
        well above weak inversion.
      - high
-     - BIAS_FIX
-     - BIAS_COVER
+     - The loop diode M1 of gunsol_bias is an lvt device at about the current density of the input
+       pairs (9.4 uA at tt), over R1 of res_high_po like the loads, with a native cascode that keeps
+       the Vds of M2 off VDDA. The NBIAS diode is one 2 um finger like the tails. The frontend bench
+       drives NBIAS from gunsol_pdshift and gunsol_bias and loads the outputs with the comparator array.
+     - Rows frontend_gain, frontend_bandwidth, frontend_headroom and frontend_thresholds on that
+       bench at every corner, and the gain at the crossings (doc/crossings.md). The gain reads
+       8.30 dB at ss_cold, 9.03 dB at tt and 9.78 dB at ff_hot, and 8.24 to 9.83 dB over VCM 1.05
+       and 1.15 V and the temperature and supply crossings (frontend bench, schematic, with the
+       array's SPICE before it was drawn).
    * - R16
      - The ladder switch's n-well was on VDDA with its source on REFP, so whenever VDDA ramped or
        dipped below REFP the junction conducted. REFP sourced 12.8 mA at VDDA = 0 on the 10 us ramp.
      - high
      - The switch's n-well is on REFP, its own source (gunsol_ladder).
      - bias_start's ramps run with the reference present and print the peak REFP current,
-       held by row bias_refp_peak at 0.2 mA or less at every corner. REFP_FIGURES Row pd_reference
+       held by row bias_refp_peak at 0.2 mA or less at every corner. It reads 0.101 mA at tt, 0.093 mA at ss_cold and 0.111 mA at
+       ff_hot, which is the ladder's own current (bias_start bench, schematic).
+       Row pd_reference
        rerun after the change: 0.00014 uA at ff_hot at both ends of VDDD (pd bench, schematic
        with the extracted array, `signoff sim ... pd --corner ff_hot`).
    * - R17
@@ -180,5 +189,9 @@ the benches did not show, although that circuit met every transistor row on the 
        a 10 ns sleep at ss_cold the kick never fired and NBIAS reached its 3 mV band 36.5 ns after
        release.
      - medium
-     - DLY_FIX
-     - DLY_COVER
+     - M18 is W=2 L=0.2 and recharges DLY within 5 ns of PD at ss_cold, so the kick fires after any
+       sleep.
+     - bias_start's short-sleep run (the bias with the frontend as load, running and settled, PD
+       high for 10 ns), row bias_short_sleep at ss_cold: -2.50 mV against +-3 mV (schematic). It
+       runs the bias and frontend and not the whole converter, whose wake after a 40 ns sleep is the
+       wake bench.
