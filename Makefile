@@ -66,6 +66,9 @@ crossing_benches_vcm_high := frontend codes
 crossing_benches_vdda_high := $(BLOCK_BENCHES) pd
 crossing_benches_vddd_high := $(BLOCK_BENCHES) pd
 
+# The bias settles slowest at ss and 125 C, so the whole converter's wake runs there too
+crossing_benches_ss_hot := $(BLOCK_BENCHES) wake
+
 CROSSINGS := ss_hot ff_cold_low vdda_high vddd_high ss_cold_res_low ff_hot_res_high vcm_low vcm_high
 crossing_benches = $(or $(crossing_benches_$(1)),$(BLOCK_BENCHES))
 
