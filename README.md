@@ -21,49 +21,64 @@ chains interpolate their outputs by two into fifteen zero crossings. Fifteen dou
 comparators sample them on the rising CLK edge and hold their decisions in SR latches, and the
 SystemVerilog encoder turns the thermometer word into a binary code three CLK cycles after the
 sample. The wake is fast because the bias has a start-up circuit that acts whenever the loop carries
-no current, plus a 150 uA kick at PD release into an NBIAS node loaded by only 0.27 pF of tail gates.
+no current, plus a 150 uA kick at PD release into an NBIAS node loaded by only 0.25 pF of tail gates.
+The fifteen comparators are drawn in Magic as one array with an end dummy on each side and a
+balanced CLKC tree, and every bench simulates its extracted layout.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice through
-`signoff sim` with the encoder in d_cosim. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
-resistors and capacitors high) and ff_hot (1.98 V, 125 C, low). Ramp, wake and their rows use three
-fixed-seed mismatch samples at each corner.
+Every figure below comes from ngspice through signoff, with the encoder in d_cosim. The comparator
+array is simulated from its drawn layout (capacitance-only extraction) in every bench that contains
+it, and the other blocks from their schematics, so the whole-converter figures are marked
+"extracted array". Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors
+high) and ff_hot (1.98 V, 125 C, low). Ramp, wake and their rows use three fixed-seed mismatch
+samples at each corner.
 
-| Row | Limit | Worst over corners and samples | Where |
-|---|---|---|---|
-| Wrong codes at the 16 code centres | 0 | 0 | every corner |
-| DNL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.30 LSB | ss_cold, sample 2 |
-| INL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.25 LSB | ss_cold, sample 2 |
-| DNL at 250 MS/s (stretch) | 0.5 LSB | 0.30 LSB | ss_cold, sample 2 |
-| Largest sine error, 96.875 MHz, 64 codes | 1 LSB | 1 LSB | every corner |
-| Wake from zero bias to 16 correct codes, mismatch | 100 ns | 22.5 ns | tt and ss_cold |
-| VDDA current in power-down, CLK running | 5 uA | 0.50 uA | ff_hot, VDDD 1.98 V |
-| Current into REFP in power-down | 1 uA | 0.0003 uA | ff_hot |
-| VDDA power at 200 MS/s | 8 mW | 3.96 mW | tt |
-| Comparator resolve time at 5 mV | 2.0 ns | 1.09 ns | ss_cold |
-| Bias start-up (PD release, 10 us and 1 ms ramps) | 50 ns | 25.8 ns | tt |
-| SNDR, model | 22 dB | not built | |
-| Model transitions against the transistor ramp | 10 mV | not built | |
-| Encoder bench, reset test and flow | | not built | |
+| Row | Limit | Worst over corners and samples | Where | Netlist |
+|---|---|---|---|---|
+| Wrong codes at the 16 code centres | 0 | 0 | every corner | extracted array |
+| DNL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.28 LSB | tt, sample 2 | extracted array |
+| INL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.26 LSB | tt, sample 2 | extracted array |
+| DNL at 250 MS/s (stretch) | 0.5 LSB | 0.28 LSB | tt, sample 2 | extracted array |
+| Largest sine error, 96.875 MHz, 64 codes | 1 LSB | 1 LSB | every corner | extracted array |
+| Wake from zero bias to 16 correct codes, mismatch | 100 ns | 22.5 ns | every corner and sample | extracted array |
+| VDDA current in power-down, CLK running | 5 uA | 0.55 uA | ff_hot, VDDD 1.98 V | extracted array |
+| Current into REFP in power-down | 1 uA | 0.00013 uA | ff_hot | extracted array |
+| VDDA power at 200 MS/s | 8 mW | 4.13 mW | tt | extracted array |
+| Comparator resolve time at 5 mV, in the converter with clkgen | 2.0 ns | 1.77 ns | ss_cold | extracted array |
+| Comparator of the array alone (signoff/gunsol_array.toml) | 2.0 ns | 1.78 ns | ss_cold | extracted |
+| Array DRC and LVS | clean, matched | clean, matched | | layout |
+| Bias start-up (PD release, 10 us and 1 ms ramps) | 50 ns | 20.9 ns | ss_cold | schematic |
+| SNDR, model | 22 dB | not built | | |
+| Model transitions against the transistor ramp | 10 mV | not built | | |
+| Encoder bench, reset test and flow | | not built | | |
 
-The table is from one `signoff run signoff/gunsol.toml` of this tree (all rows, all corners,
-SIGNOFF OPEN with only the model and logic rows open). The project's own rows in
-signoff/gunsol.toml (frontend thresholds, gain, bandwidth, headroom and span, comparator capture
-window, clock delay, NBIAS settling) were met in the same run. The comparator's 2.0 ns limit is
-set for the extracted layout, which is not drawn yet, so 1.09 ns is a schematic figure.
+The table is from one run of `.ci/run` on a clean clone of this tree (`signoff run` on both
+configurations, all rows, all corners). `signoff run signoff/gunsol.toml` ended SIGNOFF OPEN with only the model
+and logic rows open, and `signoff run signoff/gunsol_array.toml` ended SIGNOFF PASS, with the
+planted faults caught in both. The project's own rows in signoff/gunsol.toml
+(frontend thresholds, gain, bandwidth, headroom, span and power-down current; comparator capture
+window, early arrival and clock delay; NBIAS settling after a release and after a 10 ns sleep; the
+REFP peak on supply ramps; the held code and zero NBIAS of the wake bench) were met in the same run.
+
+Outside CI, `make crossings` ran each block's shortest bench at the other pairings of process,
+supply, temperature, input common mode and passives (doc/crossings.md), and `make mismatch` ran 30
+ramp samples and 10 wake samples at tt (doc/mismatch.md). With the budget's full 1.5 pF on NBIAS,
+NBIAS was 2.2 mV off at tt and 2.5 mV off at ff_hot 35 ns after release, against 3 mV (a copy of the
+bias_start deck with the extra load, run outside signoff and not kept, schematic).
 
 The ladder draws 100 uA from the reference (REFP to REFN) in conversion, which the datasheet will
 list apart from VDDA.
 
 ## Use
 
-The project needs `signoff`, this machine's sign-off command, besides xschem, ngspice with its
-vlnggen script, Verilator and tclsh. `signoff run` ends on one verdict line, and only SIGNOFF PASS
+The project needs `signoff`, this machine's sign-off command, besides xschem, Magic, ngspice with
+its vlnggen script, Verilator and tclsh. `signoff run` ends on one verdict line, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its
 reason.
 
-Build the netlists and the encoder library, then run the codes bench at the typical corner:
+Build the netlists, the drawn comparator array and the encoder library, then run the codes bench
+at the typical corner:
 
     make all && signoff sim signoff/gunsol.toml codes --corner tt
 
@@ -71,8 +86,14 @@ Run the project's own tests (the transient measurements and the bias start-up me
 
     make test
 
-CI (`.ci/run`) builds everything from source, runs `signoff run signoff/gunsol.toml` at every
-corner, prints signoff/pending and then runs `make test`.
+CI (`.ci/run`) builds everything from source, runs `signoff run` on signoff/gunsol.toml (the whole
+converter at every corner) and on signoff/gunsol_array.toml (DRC, LVS and the extracted comparator
+of the drawn array), prints signoff/pending and then runs `make test`.
+
+Two longer runs stay out of CI and are recorded in doc/: `make crossings` runs each block's
+shortest bench where the specification's ranges cross (doc/crossings.md), and `make mismatch`
+runs the ramp with 30 fixed-seed mismatch samples and the wake with 10 at tt (doc/mismatch.md).
+`make layout-png` redraws the picture of the array in doc/ from its GDS.
 
 ## Layout of the tree
 
@@ -80,9 +101,10 @@ corner, prints signoff/pending and then runs `make test`.
 |---|---|
 | xschem/ | Leaf cells: ladder, preamplifier, interpolation, comparator, clock gate, PD level shifter, bias |
 | spice/ | Hand-written levels above them: frontend, comparator array, core, macro with the encoder |
+| layout/ | Magic Tcl script that draws the comparator array, and the script that plots it |
 | rtl/ | Encoder and its d_cosim wrapper |
 | benches/ | ngspice decks, one a bench |
 | post/ | Tcl measurements on the benches' transient records |
 | tests/ | tcltest files and the planted faults |
 | signoff/ | Limits of the specification (locked copy), configuration and the pending list |
-| doc/ | Design review, design failures, port orders, run time |
+| doc/ | Design review, design failures, port orders, layout, crossings, mismatch, run time |
