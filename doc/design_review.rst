@@ -148,10 +148,10 @@ the benches did not show, although that circuit met every transistor row on the 
        the Vds of M2 off VDDA. The NBIAS diode is one 2 um finger like the tails. The frontend bench
        drives NBIAS from gunsol_pdshift and gunsol_bias and loads the outputs with the comparator array.
      - Rows frontend_gain, frontend_bandwidth, frontend_headroom and frontend_thresholds on that
-       bench at every corner, and the gain at the crossings (doc/crossings.md). The gain reads
-       8.30 dB at ss_cold, 9.03 dB at tt and 9.78 dB at ff_hot, and 8.24 to 9.83 dB over VCM 1.05
-       and 1.15 V and the temperature and supply crossings (frontend bench, schematic, with the
-       array's SPICE before it was drawn).
+       bench at every corner, and the gain at the crossings (doc/crossings.md). In the clean-clone
+       CI run the gain reads 8.30 dB at ss_cold, 9.03 dB at tt and 9.78 dB at ff_hot, and `make
+       crossings` gives 8.24 to 9.90 dB over VCM 1.05 and 1.15 V, the temperature and supply
+       crossings and the passives (schematic, with the extracted array as load).
    * - R16
      - The ladder switch's n-well was on VDDA with its source on REFP, so whenever VDDA ramped or
        dipped below REFP the junction conducted. REFP sourced 12.8 mA at VDDA = 0 on the 10 us ramp.
@@ -183,7 +183,9 @@ the benches did not show, although that circuit met every transistor row on the 
        the centre of code 10 during the sleep and then releases PD.
      - Row wake on that bench with three mismatch samples at every corner, with rows
        wake_held_code (code 5 just before the sleep) and wake_nbias_zero (NBIAS at the release,
-       10 mV or less).
+       10 mV or less). The CI run reads 22.5 ns at every corner and sample, with code 5 held and
+       NBIAS at 0.05 mV at the release (extracted array), and ten samples at tt in doc/mismatch.md
+       read the same.
    * - R19
      - DLY recharged in power-down only through M18 (W=0.42, L=0.5) into the 300 fF of M20, so after
        a 10 ns sleep at ss_cold the kick never fired and NBIAS reached its 3 mV band 36.5 ns after
@@ -192,6 +194,7 @@ the benches did not show, although that circuit met every transistor row on the 
      - M18 is W=2 L=0.2 and recharges DLY within 5 ns of PD at ss_cold, so the kick fires after any
        sleep.
      - bias_start's short-sleep run (the bias with the frontend as load, running and settled, PD
-       high for 10 ns), row bias_short_sleep at ss_cold: -2.50 mV against +-3 mV (schematic). It
+       high for 10 ns), row bias_short_sleep at ss_cold: -2.50 mV against +-3 mV (CI run,
+       schematic). At ss and 125 C the figure reads -13.7 mV, which is listed (doc/crossings.md). It
        runs the bias and frontend and not the whole converter, whose wake after a 40 ns sleep is the
        wake bench.

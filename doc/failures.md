@@ -144,3 +144,16 @@ wiring, so DP had 0.32 fF to CLKC and 0.05 fF to CLKB while DN had 0.20 fF to ea
 edge kicked DP and DN apart by tens of millivolts. CLKB now runs on two spines, one each side of the
 centre, with M7's drain on the left and M6's on the right. DP and DN read 0.215 and 0.208 fF to CLKC
 and 0.201 and 0.198 fF to CLKB, and resolve_ns is 1.137 ns at tt.
+
+## Crossings
+
+**NBIAS late at ss and 125 C.** `make crossings` found NBIAS 13.1 mV below its settled value 35 ns
+after release at ss and 125 C, and 13.7 mV after a 10 ns sleep, against the 3 mV budget. The tail
+current settles at 80 uA there, the kick ends with it near 65 uA, and the loop settles the rest with
+about 8 ns. Not fixed yet: the kick would have to grow with temperature as the loop current does.
+The wake row still holds there (22.5 to 27.5 ns), and the case is listed in signoff/pending.
+
+**Dummy tails out of headroom.** At VCM 1.05 V the tails of the dummy preamplifiers 0 and 10 keep
+less than 50 mV of Vds - Vdsat at every corner but ss_cold, down to -17.7 mV at ff_hot, because the
+dummies see the lowest gate voltage of the row at the ends of the full scale and the tail's Vdsat
+grows with the bias current. Not fixed yet, and listed; thresholds, gain and codes hold there.
