@@ -150,7 +150,8 @@ and 0.201 and 0.198 fF to CLKB, and resolve_ns is 1.137 ns at tt.
 **NBIAS late at ss and 125 C.** `make crossings` found NBIAS 13.1 mV below its settled value 35 ns
 after release at ss and 125 C, and 13.7 mV after a 10 ns sleep, against the 3 mV budget. The tail
 current settles at 80 uA there, the kick ends with it near 65 uA, and the loop settles the rest with
-about 8 ns. Not fixed yet: the kick would have to grow with temperature as the loop current does.
+about 8 ns. Not fixed yet: a longer or stronger kick at high temperature is the likely fix, and it
+was not tried.
 The wake row still holds there (22.5 to 27.5 ns), and the case is listed in signoff/pending.
 
 **Dummy tails out of headroom.** At VCM 1.05 V the tails of the dummy preamplifiers 0 and 10 keep
