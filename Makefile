@@ -27,13 +27,16 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@test -s $@
 
-# The script takes a second, so it always runs; a Tcl error leaves no GDS behind. LVS compares
-# the array with the comparator's netlist, so that comes along.
-layout: build/xschem/gunsol_comparator.spice
-	@mkdir -p build/layout
-	rm -f build/layout/gunsol_comparator_array.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gunsol_comparator_array.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s build/layout/gunsol_comparator_array.gds || { grep -i error build/layout/magic.log; exit 1; }
+# A Tcl error leaves no GDS behind. LVS compares the array with the comparator's netlist, so
+# that comes along. The GDS is remade only when the script changes, so that a run reading it is
+# never left without it by another make.
+layout: build/layout/gunsol_comparator_array.gds build/xschem/gunsol_comparator.spice
+
+build/layout/gunsol_comparator_array.gds: layout/gunsol_comparator_array.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
+	@test -s $@ || { grep -i error $(@D)/magic.log; exit 1; }
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/gunsol_comparator_array.gds doc/comparator_array.png
