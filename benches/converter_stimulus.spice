@@ -31,4 +31,9 @@ RRST rst_src rst_n 50
 * PD through 50 Ohm from v(pd_src), driven by the bench
 RPD pd_src pd 50
 
-XADC inp inn refp refn clk pd rst_n d3 d2 d1 d0 vdda 0 vddd 0 gunsol_adc
+* TEST_EN rises at test_en_at, which lies beyond every run unless a bench sets it after this file
+.param test_en_at = 1
+VTEST test_en_src 0 PWL(0 0 {test_en_at} 0 {test_en_at + 100p} {vddd})
+RTEST test_en_src test_en 50
+
+XADC inp inn refp refn clk pd rst_n test_en d3 d2 d1 d0 test_sdo vdda 0 vddd 0 gunsol_adc

@@ -2,11 +2,15 @@
 // We capture T[15:1] on the rising CLK edge, replace each bit by the majority of itself and its two
 // neighbours (single-bubble correction), encode the corrected word straight into Gray code and register it,
 // then convert Gray to binary into code (D[3:0] of the macro). A late or wrong comparator therefore disturbs one Gray bit only.
+// In test mode the raw captured word is copied into a shift register every 16 cycles and sent on test_sdo
+// as a start bit and T15 down to T1, so a tester can see each comparator behind the bubble correction.
 module gunsol_encoder (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        test_en,
     input  logic [15:1] thermometer,
-    output logic [3:0]  code
+    output logic [3:0]  code,
+    output logic        test_sdo
 );
 
     logic [15:1] captured;
@@ -40,5 +44,38 @@ module gunsol_encoder (
             code     <= {gray[3], gray[3] ^ gray[2], gray[3] ^ gray[2] ^ gray[1], gray[3] ^ gray[2] ^ gray[1] ^ gray[0]};
         end
     end
+
+    // Test mode. TEST_EN comes from the chip's test controller, asynchronous to CLK.
+    logic [1:0]  test_sync;
+    logic [3:0]  frame_count;
+    logic [15:0] frame;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            test_sync <= '0;
+        end else begin
+            test_sync <= {test_sync[0], test_en};
+        end
+    end
+
+    // start bit and raw word, loaded on count 0 and shifted out MSB first
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            frame_count <= '0;
+            frame       <= '0;
+        end else if (!test_sync[1]) begin
+            frame_count <= '0;
+            frame       <= '0;
+        end else begin
+            frame_count <= frame_count + 4'd1;
+            if (frame_count == 4'd0) begin
+                frame <= {1'b1, captured};
+            end else begin
+                frame <= {frame[14:0], 1'b0};
+            end
+        end
+    end
+
+    assign test_sdo = frame[15];
 
 endmodule
