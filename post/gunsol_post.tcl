@@ -198,27 +198,66 @@ proc gunsol::code_errors {samples} {
     return $errors
 }
 
-# DNL and INL from the code histogram of a ramp, end-point fit, codes 1 to 14, transitions 1 to 15
-proc gunsol::ramp_linearity {codes} {
+# End-point fit over transitions 1 to 15, in units of the measured LSB. DNL is given for codes
+# 1 to 14 and INL for transitions 1 to 15, so INL of the two end transitions is zero.
+proc gunsol::endpoint_linearity {transitions} {
+    if {[llength $transitions] != 15} {
+        fail "the end-point fit needs 15 transitions, not [llength $transitions]"
+    }
+    foreach transition $transitions {
+        if {![string is double -strict $transition]} {
+            fail "transition '$transition' is not a number"
+        }
+    }
+    set first [lindex $transitions 0]
+    set width [expr {([lindex $transitions 14] - $first) / 14.0}]
+    if {$width <= 0} {
+        fail "transition 15 does not lie above transition 1"
+    }
+    set dnl {}
+    set inl {}
+    for {set k 1} {$k <= 15} {incr k} {
+        set transition [lindex $transitions [expr {$k - 1}]]
+        lappend inl [expr {($transition - $first) / $width - ($k - 1)}]
+        if {$k < 15} {
+            lappend dnl [expr {([lindex $transitions $k] - $transition) / $width - 1.0}]
+        }
+    }
+    return [dict create dnl $dnl inl $inl]
+}
+
+proc gunsol::largest_magnitude {values} {
+    set largest 0.0
+    foreach value $values {
+        set largest [expr {max($largest, abs($value))}]
+    }
+    return $largest
+}
+
+# Code by code DNL and INL of a ramp from its code histogram. Transition k sits at the count of
+# samples below code k, in ramp steps.
+proc gunsol::ramp_linearity_by_code {codes} {
     set histogram [lrepeat 16 0]
     foreach code $codes {
         lset histogram $code [expr {[lindex $histogram $code] + 1}]
     }
-    set inner [lrange $histogram 1 14]
-    set total [tcl::mathop::+ {*}$inner]
+    set total [tcl::mathop::+ {*}[lrange $histogram 1 14]]
     if {[lindex $histogram 0] == 0 || [lindex $histogram 15] == 0 || $total == 0} {
         fail "the ramp does not reach both end codes"
     }
-    set width [expr {$total / 14.0}]
-    set dnl 0.0
-    set inl 0.0
-    set position 0
-    foreach count $inner k {1 2 3 4 5 6 7 8 9 10 11 12 13 14} {
-        set dnl [expr {max($dnl, abs($count / $width - 1.0))}]
-        incr position $count
-        set inl [expr {max($inl, abs($position / $width - $k))}]
+    set transitions {}
+    set below 0
+    for {set k 1} {$k <= 15} {incr k} {
+        incr below [lindex $histogram [expr {$k - 1}]]
+        lappend transitions $below
     }
-    return [list $dnl $inl]
+    return [endpoint_linearity $transitions]
+}
+
+# Largest DNL and INL of a ramp, codes 1 to 14 and transitions 1 to 15
+proc gunsol::ramp_linearity {codes} {
+    set linearity [ramp_linearity_by_code $codes]
+    return [list [largest_magnitude [dict get $linearity dnl]] [largest_magnitude [dict get $linearity inl]]]
 }
 
 # Largest code error of a sine record after fitting one delay between input and samples.

@@ -156,6 +156,40 @@ test ramp-worst-last {larger error on the upper transition} -body {
     list [figure $output dnl_lsb] [figure $output inl_lsb]
 } -result {0.7500 0.7500}
 
+proc ramp_codes {shifts} {
+    set codes {}
+    for {set n 0} {$n < 256} {incr n} {
+        lappend codes [shifted_ramp $shifts $n [expr {-0.4 + ($n + 0.5) * 0.8 / 256}]]
+    }
+    return $codes
+}
+
+proc formatted {values} {
+    set result {}
+    foreach value $values {
+        lappend result [format %.4f [expr {$value == 0 ? 0.0 : $value}]]
+    }
+    return $result
+}
+
+test ramp-by-code {transition 6 half an LSB late: code 5 wide, code 6 narrow, transition 6 late} -body {
+    set linearity [gunsol::ramp_linearity_by_code [ramp_codes {6 8}]]
+    list [formatted [dict get $linearity dnl]] [formatted [dict get $linearity inl]]
+} -result [list [formatted {0 0 0 0 0.5 -0.5 0 0 0 0 0 0 0 0}] [formatted {0 0 0 0 0 0.5 0 0 0 0 0 0 0 0 0}]]
+
+test ramp-by-code-early {transition 11 a quarter LSB early gives negative INL there} -body {
+    set linearity [gunsol::ramp_linearity_by_code [ramp_codes {11 -4}]]
+    list [formatted [lrange [dict get $linearity dnl] 9 10]] [formatted [lindex [dict get $linearity inl] 10]]
+} -result {{-0.2500 0.2500} -0.2500}
+
+test endpoint-short {fourteen transitions fail} -body {
+    list [catch {gunsol::endpoint_linearity {1 2 3 4 5 6 7 8 9 10 11 12 13 14}} message] $message
+} -result {1 {gunsol post: the end-point fit needs 15 transitions, not 14}}
+
+test endpoint-garbled {a transition that is not a number fails} -body {
+    catch {gunsol::endpoint_linearity {1 2 3 4 5 6 7 8 9 x 11 12 13 14 15}}
+} -result 1
+
 # Sine bench
 test sine-clean {ideal codes of a sine sampled 150 ps late fit with no error and a positive delay} -body {
     lassign [run_script sine [write_record $scratch/sine.txt 70 sine {sine_late 150e-12 {}}]] status output
