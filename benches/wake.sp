@@ -41,7 +41,7 @@ meas tran nbias_level find v(xadc.xcore.nbias) at=$&stop
 let nbias_mv = nbias_level * 1000
 echo "nbias_mv = $&nbias_mv"
 
-linearize v(clk) v(vin) v(d3) v(d2) v(d1) v(d0) v(pd_src)
+linearize v(clk) v(vin) v(d3) v(d2) v(d1) v(d0) v(pd_src) v(xadc.xcore.nbias)
 let clk = v(clk)
 let vin = v(vin)
 let d3 = v(d3)
@@ -49,9 +49,10 @@ let d2 = v(d2)
 let d1 = v(d1)
 let d0 = v(d0)
 let pd = v(pd_src)
+let nbias = v(xadc.xcore.nbias)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt clk vin d3 d2 d1 d0 pd
+wrdata wake.txt clk vin d3 d2 d1 d0 pd nbias
 quit
 .endc
 .end
