@@ -6,7 +6,7 @@ VLNGGEN := $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists cosim layout layout-png test clean
+.PHONY: all netlists cosim layout layout-png plots plot-tools test clean
 
 all: netlists cosim layout
 
@@ -41,7 +41,22 @@ build/layout/gunsol_comparator_array.gds: layout/gunsol_comparator_array.tcl
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/gunsol_comparator_array.gds doc/comparator_array.png
 
-test: all
+# Datasheet plots from one signoff run. A plot can take its runs from another folder, for example
+# make plots LINEARITY_RUN=build/mismatch/ramp, and PLOTS picks the plots to redraw.
+PLOT_RUN ?= build/signoff/gunsol
+PLOTS ?= linearity sine wake transitions
+plot_run_linearity = $(or $(LINEARITY_RUN),$(PLOT_RUN))
+plot_run_sine = $(or $(SINE_RUN),$(PLOT_RUN))
+plot_run_wake = $(or $(WAKE_RUN),$(PLOT_RUN))
+plot_run_transitions = $(or $(TRANSITIONS_RUN),$(PLOT_RUN))
+
+plots: plot-tools
+	tclsh post/datasheet_plots.tcl doc $(foreach plot,$(PLOTS),$(plot)=$(plot_run_$(plot)))
+
+plot-tools:
+	@command -v gnuplot > /dev/null || { apt-get update -q && apt-get install -y -q gnuplot-nox; }
+
+test: all plot-tools
 	tclsh tests/all.tcl
 
 clean:

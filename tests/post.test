@@ -4,41 +4,8 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root post gunsol_post.tcl]
+source [file join $root tests records.tcl]
 set scratch [makeDirectory post_records]
-
-# Synthetic record: CLK of 5 ns with its first rising edge at 1.025 ns, halfway between two points of
-# a 50 ps grid, so that each edge crosses VDDD/2 exactly on time. D changes 25 ps after each edge to
-# the code of the sample three edges back. code_of gives the code of sample n from its input.
-proc write_record {path cycles vin_of code_of {pd_of ""}} {
-    set codes {}
-    for {set n 0} {$n < $cycles} {incr n} {
-        lappend codes [{*}$code_of $n [{*}$vin_of [edge_time $n]]]
-    }
-    set handle [open $path w]
-    puts $handle [expr {$pd_of eq "" ? " time v(clk) vin d3 d2 d1 d0" : " time v(clk) vin d3 d2 d1 d0 pd"}]
-    for {set i 0} {$i <= 100 * $cycles + 20} {incr i} {
-        set t [expr {$i * 50e-12}]
-        set since [expr {$i * 50 - 1025}]
-        set clk [expr {($since > 0 && $since % 5000 < 2500) ? 1.8 : 0.0}]
-        set index [expr {$since > 0 ? $since / 5000 : -1}]
-        set code 0
-        if {$index >= 3} {
-            set code [lindex $codes [expr {$index - 3}]]
-        }
-        set line [format "%.6e %.4f %.6f %d %d %d %d" $t $clk [{*}$vin_of $t] \
-            [expr {($code >> 3) & 1}] [expr {($code >> 2) & 1}] [expr {($code >> 1) & 1}] [expr {$code & 1}]]
-        if {$pd_of ne ""} {
-            append line [format " %.4f" [{*}$pd_of $t]]
-        }
-        puts $handle $line
-    }
-    close $handle
-    return $path
-}
-
-proc edge_time {n} {
-    return [expr {1.025e-9 + $n * 5e-9}]
-}
 
 proc run_script {name path} {
     global root
@@ -54,22 +21,11 @@ proc figure {output name} {
 }
 
 # Stimuli
-proc ideal {n vin} {
-    return [gunsol::ideal_code $vin]
-}
 proc staircase {t} {
     # code centre k held for five cycles, k = 0..15
     set step [expr {int(floor(($t - 1e-9 + 2.5e-9) / 25e-9))}]
     set step [expr {min(15, max(0, $step))}]
     return [expr {-0.375 + 0.05 * $step}]
-}
-proc ramp {t} {
-    set step [expr {int(floor(($t - 1e-9 + 2.5e-9) / 5e-9))}]
-    set step [expr {min(255, max(0, $step))}]
-    return [expr {-0.4 + ($step + 0.5) * 0.8 / 256}]
-}
-proc sine {t} {
-    return [expr {0.95 * 0.4 * sin(2 * acos(-1) * 96.875e6 * $t)}]
 }
 
 # Codes with given errors: list of {sample offset}
@@ -78,37 +34,6 @@ proc with_errors {errors n vin} {
     foreach {sample offset} $errors {
         if {$n == $sample} {
             set code [expr {min(15, max(0, $code + $offset))}]
-        }
-    }
-    return $code
-}
-
-# Ramp whose transitions are moved: list of {transition shift in steps}
-proc shifted_ramp {shifts n vin} {
-    set thresholds {}
-    for {set k 1} {$k <= 15} {incr k} {
-        set threshold [expr {-0.35 + 0.05 * ($k - 1)}]
-        foreach {transition shift} $shifts {
-            if {$transition == $k} {
-                set threshold [expr {$threshold + $shift * 0.8 / 256}]
-            }
-        }
-        lappend thresholds $threshold
-    }
-    set code 0
-    foreach threshold $thresholds {
-        if {$vin > $threshold} {
-            incr code
-        }
-    }
-    return $code
-}
-
-proc sine_late {delay errors n vin} {
-    set code [gunsol::ideal_code [sine [expr {[edge_time $n] - $delay}]]]
-    foreach {sample offset} $errors {
-        if {$n == $sample} {
-            set code [expr {$code + $offset}]
         }
     }
     return $code
@@ -213,32 +138,19 @@ test sine-worst-last {2 LSB early in the record and 3 LSB late reads 3} -body {
 } -result 3
 
 # Wake bench
-proc released {t} {
-    return [expr {$t < 20.02e-9 ? 1.8 : 0.0}]
-}
-proc centre10 {t} {
-    return 0.125
-}
-proc awake_from {first gaps n vin} {
-    if {$n < $first || $n in $gaps} {
-        return 0
-    }
-    return 10
-}
-
 test wake-known {correct from the sample at edge 8 on} -body {
     # the code of edge 8 reaches D at edge 11 (56.025 ns), 36 ns after PD fell at 20.025 ns
-    lassign [run_script wake [write_record $scratch/wake.txt 40 centre10 {awake_from 8 {}} released]] status output
+    lassign [run_script wake [write_record $scratch/wake.txt 40 centre10 {awake_from 8 {}} {pd released}]] status output
     list $status [figure $output wake_ns]
 } -result {0 36.00}
 
 test wake-run {a wrong code after six correct ones restarts the count} -body {
-    lassign [run_script wake [write_record $scratch/wake.txt 40 centre10 {awake_from 6 {12}} released]] status output
+    lassign [run_script wake [write_record $scratch/wake.txt 40 centre10 {awake_from 6 {12}} {pd released}]] status output
     figure $output wake_ns
 } -result 61.00
 
 test wake-never {no run of 16 correct codes prints a failing figure} -body {
-    lassign [run_script wake [write_record $scratch/wake.txt 40 centre10 {awake_from 30 {}} released]] status output
+    lassign [run_script wake [write_record $scratch/wake.txt 40 centre10 {awake_from 30 {}} {pd released}]] status output
     figure $output wake_ns
 } -result 1e6
 
@@ -269,7 +181,7 @@ test truncated-record {a short line fails} -body {
 } -result {1 1}
 
 test no-pd-edge {a wake record without a PD release fails} -body {
-    lindex [run_script wake [write_record $scratch/codes.txt 40 centre10 {awake_from 8 {}} {apply {t {return 1.8}}}]] 0
+    lindex [run_script wake [write_record $scratch/codes.txt 40 centre10 {awake_from 8 {}} {pd {apply {t {return 1.8}}}}]] 0
 } -result 1
 
 cleanupTests
