@@ -13,7 +13,7 @@ VPD pd_src 0 0
 .csparam stop = {t0 + 106u / fclk_mhz}
 
 .control
-save v(clk) v(vin) v(d3) v(d2) v(d1) v(d0) v(vdda) i(VDDA)
+save v(clk) v(vin) v(d3) v(d2) v(d1) v(d0) v(vdda) i(VDDA) i(VREFP)
 tran 20p $&stop $&record_start
 
 * VDDA power over 100 cycles
@@ -21,6 +21,11 @@ meas tran idda avg i(VDDA) from=$&power_start to=$&power_stop
 meas tran vdda_level avg v(vdda) from=$&power_start to=$&power_stop
 let p_vdda_mw = -idda * vdda_level * 1000
 echo "p_vdda_mw = $&p_vdda_mw"
+
+* Reference current out of REFP, which the datasheet gives apart from VDDA
+meas tran irefp avg i(VREFP) from=$&power_start to=$&power_stop
+let iref_ua = -irefp * 1e6
+echo "iref_ua = $&iref_ua"
 
 linearize v(clk) v(vin) v(d3) v(d2) v(d1) v(d0)
 let clk = v(clk)
