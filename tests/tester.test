@@ -239,4 +239,23 @@ test record-short-line {a line with one field fails} -body {
     string match "*line 3 has 1 fields*" [error_of {gunsol::tester::read_record $scratch/short.txt}]
 } -result 1
 
+# The encoder's own readout, simulated in Icarus
+proc encoder_record {path args} {
+    global root scratch
+    exec iverilog -g2012 -o $scratch/readout.vvp [file join $root tests cases tester_readout_tb.sv] \
+        [file join $root rtl gunsol_encoder.sv]
+    exec vvp -n $scratch/readout.vvp +record=$path {*}$args
+    return $path
+}
+
+test encoder-rising {the encoder's readout of a rising ramp gives comparator 5 at -110 mV} -body {
+    lassign [gunsol::tester::read_record [encoder_record $scratch/encoder_rising.txt]] vins bits
+    rounded [gunsol::tester::trip_points $vins $bits]
+} -result [rounded [trips_with {5 0.040}]]
+
+test encoder-falling {the encoder's readout of a falling ramp gives the same trip points} -body {
+    lassign [gunsol::tester::read_record [encoder_record $scratch/encoder_falling.txt +falling]] vins bits
+    rounded [gunsol::tester::trip_points $vins $bits]
+} -result [rounded [trips_with {5 0.040}]]
+
 cleanupTests
