@@ -1,0 +1,82 @@
+# Tests of the test-mode measurement on TEST_SDO records
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set scratch [makeDirectory testmode_records]
+
+# Synthetic record: CLK of 5 ns with rising edges at 1.025 ns + 5 ns n, TEST_EN rising 2 ns after
+# edge 2, so that edge 3 is edge 0 of the frame count. words lists the frames' words, T15 first,
+# and the start bit of frame m follows edge 3 + 2 + 16 m. flip names one bit of the stream to invert.
+proc write_record {path vin words {flip -1} {enable 1}} {
+    set stream {0 0}
+    foreach word $words {
+        lappend stream 1 {*}$word
+    }
+    set handle [open $path w]
+    puts $handle " time v(clk) vin test_en test_sdo"
+    set cycles [expr {[llength $stream] + 6}]
+    for {set i 0} {$i <= 100 * $cycles} {incr i} {
+        set t [expr {$i * 50e-12}]
+        set since [expr {$i * 50 - 1025}]
+        set clk [expr {($since > 0 && $since % 5000 < 2500) ? 1.8 : 0.0}]
+        set edge [expr {$since >= 0 ? $since / 5000 : -1}]
+        set test_en [expr {($enable && $i * 50 > 12025) ? 1.8 : 0.0}]
+        set bit 0
+        set n [expr {$edge - 3}]
+        if {$n >= 0 && $n < [llength $stream]} {
+            set bit [lindex $stream $n]
+            if {$n == $flip} {
+                set bit [expr {1 - $bit}]
+            }
+        }
+        puts $handle [format "%.6e %.4f %.6f %.4f %.4f" $t $clk $vin $test_en [expr {1.8 * $bit}]]
+    }
+    close $handle
+    return $path
+}
+
+proc word_of {code} {
+    set word {}
+    for {set k 15} {$k >= 1} {incr k -1} {
+        lappend word [expr {$k <= $code}]
+    }
+    return $word
+}
+
+proc run_script {path} {
+    global root
+    set status [catch {exec tclsh [file join $root post testmode.tcl] $path 2>@1} output]
+    return [list $status $output]
+}
+
+test testmode-clean {three right frames at code 9 read three frames and no error} -body {
+    set path [write_record [file join $scratch clean.txt] 0.075 [lrepeat 3 [word_of 9]]]
+    run_script $path
+} -result [list 0 "testmode_frames = 3\ntestmode_word_errors = 0"]
+
+test testmode-neighbour {frames of code 8 at the centre of code 9 are all wrong} -body {
+    set path [write_record [file join $scratch neighbour.txt] 0.075 [lrepeat 3 [word_of 8]]]
+    run_script $path
+} -result [list 0 "testmode_frames = 3\ntestmode_word_errors = 3"]
+
+test testmode-reversed {a word sent T1 first is wrong} -body {
+    set path [write_record [file join $scratch reversed.txt] 0.075 [lrepeat 3 [lreverse [word_of 9]]]]
+    run_script $path
+} -result [list 0 "testmode_frames = 3\ntestmode_word_errors = 3"]
+
+test testmode-one-bit {one flipped bit in the second frame counts one} -body {
+    set path [write_record [file join $scratch flipped.txt] 0.075 [lrepeat 3 [word_of 9]] 25]
+    run_script $path
+} -result [list 0 "testmode_frames = 3\ntestmode_word_errors = 1"]
+
+test testmode-no-enable {a record in which TEST_EN never rises fails} -body {
+    set path [write_record [file join $scratch disabled.txt] 0.075 [lrepeat 3 [word_of 9]] -1 0]
+    lindex [run_script $path] 0
+} -result 1
+
+test testmode-missing {a missing record fails} -body {
+    lindex [run_script [file join $scratch none.txt]] 0
+} -result 1
+
+cleanupTests
