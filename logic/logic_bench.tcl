@@ -1,0 +1,83 @@
+#!/usr/bin/env tclsh
+# Encoder and model in Icarus: the self-checking testbench, the reset test and the test-mode frames
+set here [file dirname [file normalize [info script]]]
+source [file join $here logic_check.tcl]
+source [file join $here .. post tester.tcl]
+
+set root [pwd]
+if {[info exists ::env(SIGNOFF_DIR)]} {
+    set out $::env(SIGNOFF_DIR)
+} else {
+    set out [file join $root build logic]
+}
+file mkdir $out
+
+proc stop {message} {
+    puts stderr "logic: $message"
+    exit 1
+}
+
+# 400 MHz is the preamplifier's bandwidth budget
+set parameters [file join $out logic_model.params]
+gunsol::logic::write_parameters $parameters 400e6
+
+set program [file join $out logic_tb.vvp]
+set sources [lmap name {benches/logic_tb.sv rtl/gunsol_model.sv rtl/gunsol_encoder.sv} {file join $root $name}]
+if {[catch {exec iverilog -g2012 -o $program {*}$sources 2>@1} message]} {
+    stop "iverilog failed: $message"
+}
+set status [catch {exec vvp -n $program +gunsol_params=$parameters +record_dir=$out 2>@1} output]
+set channel [open [file join $out logic_tb.log] w]
+puts $channel $output
+close $channel
+if {$status} {
+    puts $output
+    stop "the simulation failed"
+}
+
+# The bench's own figures are summed below, so only its failures are passed on
+foreach line [split $output \n] {
+    if {[string match "FAIL*" $line]} {
+        puts $line
+    }
+}
+
+if {[catch {
+    set figures [gunsol::logic::bench_figures $output]
+
+    set ramp [gunsol::tester::read_record [file join $out logic_ramp_frames.txt]]
+    set bubble [gunsol::tester::read_record [file join $out logic_bubble_frames.txt]]
+} message]} {
+    stop $message
+}
+
+# Frames that the tester procedure rejects are failures of the encoder, not of the bench
+set misses {}
+set frame_checks 0
+if {[catch {
+    # ramp, a frame every 3.125 mV
+    set trips [gunsol::tester::trip_points {*}$ramp]
+    lappend misses {*}[gunsol::logic::trip_misses $trips]
+    lappend misses {*}[gunsol::logic::linearity_misses [gunsol::tester::linearity $trips]]
+    incr frame_checks 17
+} message]} {
+    lappend misses "ramp frames: $message"
+    incr frame_checks
+}
+if {[catch {
+    # raw word with the planted bubble
+    set words [gunsol::tester::words [lindex $bubble 1]]
+    lappend misses {*}[gunsol::logic::word_misses $words [dict get $figures planted_word]]
+    incr frame_checks [llength $words]
+} message]} {
+    lappend misses "bubble frames: $message"
+    incr frame_checks
+}
+
+foreach miss $misses {
+    puts "FAIL in the frames: $miss"
+}
+puts "checks = [expr {[dict get $figures checks] + $frame_checks}]"
+puts "skipped = [dict get $figures skipped]"
+puts "failures = [expr {[dict get $figures bench_failures] + [llength $misses]}]"
+puts "reset_unknowns = [dict get $figures reset_unknowns]"
