@@ -76,6 +76,6 @@ module gunsol_encoder (
         end
     end
 
-    assign test_sdo = frame[15];
+    assign test_sdo = frame[15] & test_sync[1];
 
 endmodule
