@@ -16,6 +16,7 @@ module gunsol_model_tb;
     int input_step_ps = 10;
 
     real period_ps;
+    int record;
     real first_sample_ps;
     localparam real FIRST_EDGE_PS = 1000.0;
     localparam real PI = 3.141592653589793;
@@ -71,6 +72,12 @@ module gunsol_model_tb;
         end
         period_ps = 1.0e6 / fclk_mhz;
         first_sample_ps = FIRST_EDGE_PS + warmup * period_ps;
+
+        record = $fopen(record_path, "w");
+        if (record == 0) begin
+            $fatal(1, "gunsol_model_tb: cannot write %s", record_path);
+        end
+        $fdisplay(record, "vin code");
     end
 
     // Input changes half an input step off the clock grid, so that no change meets an edge
@@ -98,15 +105,6 @@ module gunsol_model_tb;
     // Record: the input at edge n and the code that it gives, read in the middle of cycle n + 3
     real at_edge [0:7];
     int edge_count = 0;
-    int record;
-
-    initial begin
-        record = $fopen(record_path, "w");
-        if (record == 0) begin
-            $fatal(1, "gunsol_model_tb: cannot write %s", record_path);
-        end
-        $fdisplay(record, "vin code");
-    end
 
     always @(posedge clk) begin
         at_edge[edge_count % 8] = vin;

@@ -33,7 +33,7 @@ module gunsol_model (
     // One line a value: "bandwidth_hz F", "threshold K F", "offset K F" or "gain K F". Every value
     // must be given exactly once, so that a truncated file stops the run instead of mixing in ideal values.
     task automatic load_parameters;
-        string path, line, key;
+        string path, line, key, index, number, extra;
         int handle, k, fields;
         real value;
         int bandwidth_count;
@@ -56,24 +56,30 @@ module gunsol_model (
             gain_count[k] = 0;
         end
 
+        // Icarus reads "x" as a number under %d and stops a number early without a word, so every
+        // field is read as a word and checked here.
         while ($fgets(line, handle)) begin
             key = "";
-            fields = $sscanf(line, "%s", key);
+            fields = $sscanf(line, "%s %s %s %s", key, index, number, extra);
             if (fields < 1 || key[0] == "#") begin
                 continue;
             end
             if (key == "bandwidth_hz") begin
-                fields = $sscanf(line, "%s %f", key, value);
-                if (fields != 2 || value <= 0.0) begin
+                if (fields != 2 || !is_real(index)) begin
                     $fatal(1, "gunsol_model: bad line in %s: %s", path, line);
+                end
+                value = index.atoreal();
+                if (value <= 0.0) begin
+                    $fatal(1, "gunsol_model: bandwidth_hz is not positive in %s", path);
                 end
                 bandwidth_hz = value;
                 bandwidth_count++;
             end else if (key == "threshold" || key == "offset" || key == "gain") begin
-                fields = $sscanf(line, "%s %d %f", key, k, value);
-                if (fields != 3 || k < 1 || k > 15) begin
+                if (fields != 3 || !is_index(index) || !is_real(number)) begin
                     $fatal(1, "gunsol_model: bad line in %s: %s", path, line);
                 end
+                k = index.atoi();
+                value = number.atoreal();
                 if (key == "threshold") begin
                     threshold[k] = value;
                     threshold_count[k]++;
@@ -102,6 +108,55 @@ module gunsol_model (
             end
         end
     endtask
+
+    // comparator number, 1 to 15
+    function automatic bit is_index(string word);
+        if (word.len() < 1 || word.len() > 2) begin
+            return 0;
+        end
+        for (int i = 0; i < word.len(); i++) begin
+            if (word[i] < "0" || word[i] > "9") begin
+                return 0;
+            end
+        end
+        return word.atoi() >= 1 && word.atoi() <= 15;
+    endfunction
+
+    // decimal number with an optional sign, fraction and exponent
+    function automatic bit is_real(string word);
+        int i;
+        int digits;
+        i = 0;
+        digits = 0;
+        if (i < word.len() && (word[i] == "-" || word[i] == "+")) i++;
+        while (i < word.len() && word[i] >= "0" && word[i] <= "9") begin
+            i++;
+            digits++;
+        end
+        if (i < word.len() && word[i] == ".") begin
+            i++;
+            while (i < word.len() && word[i] >= "0" && word[i] <= "9") begin
+                i++;
+                digits++;
+            end
+        end
+        if (digits == 0) begin
+            return 0;
+        end
+        if (i < word.len() && (word[i] == "e" || word[i] == "E")) begin
+            i++;
+            if (i < word.len() && (word[i] == "-" || word[i] == "+")) i++;
+            digits = 0;
+            while (i < word.len() && word[i] >= "0" && word[i] <= "9") begin
+                i++;
+                digits++;
+            end
+            if (digits == 0) begin
+                return 0;
+            end
+        end
+        return i == word.len();
+    endfunction
 
     // Preamplifier pole. The input is held between its changes, so the output is advanced exactly
     // from the last change to now: y = x + (y - x) exp(-dt / tau).
