@@ -63,8 +63,10 @@ the test or run that now covers the case, and says plainly where that run does n
      - medium
      - The comparator bench prints the window in which T changes (t_early_ns, t_late_ns) for the
        encoder's SDC.
-     - Rows comparator_capture and comparator_early. The encoder's flow and its SDC are not built
-       yet, so rows logic_hold_fast and logic_setup_slow stay pending.
+     - Rows comparator_capture and comparator_early on the comparator bench, and the flow bench,
+       whose SDC carries T between 0.40 and 2.3 ns after CLK with no credit for the encoder's
+       clock tree. Rows logic_setup_slow and logic_hold_fast read 1.24 and 0.21 ns (flow bench,
+       routed encoder with extracted parasitics).
    * - R7
      - A sine bench that counts codes beyond 1 LSB passes one crest sample 3 LSB off.
      - medium
@@ -78,8 +80,10 @@ the test or run that now covers the case, and says plainly where that run does n
      - medium
      - The ramp samples at step centres. The model's thresholds are to come from a DC sweep of
        the ladder and frontend with the bench's reference impedance.
-     - The ramp bench samples at step centres. The model and its agreement row are not built
-       yet.
+     - Row model_agreement on the agreement bench, which compares the model's transitions, from
+       a fine model ramp, with the transistor ramp at the same corner. tests/model.test holds the
+       measurement's case with transitions 12 mV apart at several grid positions, which must read
+       above 10 mV. At tt the bench reads 3.2 mV (transistors with the extracted array).
    * - R9
      - The plan's run time assumed 20 ps steps throughout, and clock and latch edges can double it.
      - medium
@@ -106,8 +110,10 @@ the test or run that now covers the case, and says plainly where that run does n
      - high
      - t_early_ns is measured with the saturated preamplifier swing at ff, -40 C, VDDA 1.98 V and
        VDDD 1.62 V. t_late_ns stays at 5 mV.
-     - Row comparator_early (at least 0.40 ns, the minimum input delay the encoder's SDC is to
-       carry). The SDC and rows logic_hold_slow and logic_hold_fast are not built yet.
+     - Row comparator_early (at least 0.40 ns), the minimum input delay that the encoder's SDC
+       carries at both timing corners. Rows logic_hold_slow and logic_hold_fast read 0.20 and
+       0.21 ns, after the flow padded the T inputs against the slow corner's clock tree of about
+       0.55 ns (flow bench).
    * - R13
      - On a 1 ms ramp a start-up that lets go too early leaves the loop at a trickle, and start_ns
        measured against its own final value reads 0.
