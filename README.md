@@ -73,7 +73,8 @@ list apart from VDDA.
 ## Use
 
 The project needs `signoff`, this machine's sign-off command, besides xschem, Magic, ngspice with
-its vlnggen script, Verilator and tclsh. `signoff run` ends on one verdict line, and only SIGNOFF PASS
+its vlnggen script, Verilator, Icarus Verilog, the PDK's OpenROAD flow under $FLOW_HOME, tclsh and
+gnuplot (Debian's gnuplot-nox, which .ci/run and `make plots` install when it is missing). `signoff run` ends on one verdict line, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its
 reason.
 
@@ -82,13 +83,20 @@ at the typical corner:
 
     make all && signoff sim signoff/gunsol.toml codes --corner tt
 
-Run the project's own tests (the transient measurements and the bias start-up measurement):
+Run the project's own tests (the transient measurements, the bias start-up measurement, the SNDR
+and agreement measurements with the model in Icarus, the tester procedure, the flow's report reader,
+the plot generator and the datasheet's table):
 
     make test
 
+After a whole `signoff run signoff/gunsol.toml`, `make plots` redraws the datasheet's plots in doc/
+from its run folders, and `tclsh doc/datasheet_rows.tcl "RUN"` refills the datasheet's row table from
+its values. A tester reads a test-mode ramp with `tclsh post/tester.tcl RECORD`.
+
 CI (`.ci/run`) builds everything from source, runs `signoff run` on signoff/gunsol.toml (the whole
 converter at every corner) and on signoff/gunsol_array.toml (DRC, LVS and the extracted comparator
-of the drawn array), prints signoff/pending and then runs `make test`.
+of the drawn array), draws the datasheet's plots from that run, prints signoff/pending and then
+runs `make test`.
 
 Two longer runs stay out of CI and are recorded in doc/: `make crossings` runs each block's
 shortest bench where the specification's ranges cross (doc/crossings.md), and `make mismatch`
@@ -102,9 +110,12 @@ runs the ramp with 30 fixed-seed mismatch samples and the wake with 10 at tt (do
 | xschem/ | Leaf cells: ladder, preamplifier, interpolation, comparator, clock gate, PD level shifter, bias |
 | spice/ | Hand-written levels above them: frontend, comparator array, core, macro with the encoder |
 | layout/ | Magic Tcl script that draws the comparator array, and the script that plots it |
-| rtl/ | Encoder and its d_cosim wrapper |
-| benches/ | ngspice decks, one a bench |
-| post/ | Tcl measurements on the benches' transient records |
+| rtl/ | Encoder, its d_cosim wrapper and the real-number model |
+| benches/ | ngspice decks, one a bench, and the SystemVerilog testbenches of the model and logic benches |
+| post/ | Tcl measurements on the benches' transient records, the tester procedure and the plot generator |
+| model/ | Commands of the model and agreement benches and their shared library |
+| logic/ | Command of the logic bench and its record checks |
+| flow/ | The encoder's flow configuration, SDC and report reader |
 | tests/ | tcltest files and the planted faults |
 | signoff/ | Limits of the specification (locked copy), configuration and the pending list |
-| doc/ | Design review, design failures, port orders, layout, crossings, mismatch, run time |
+| doc/ | Datasheet, design review, design failures, port orders, model, logic, tester, layout, crossings, mismatch, run time, plots |

@@ -158,3 +158,20 @@ The wake row still holds there (22.5 to 27.5 ns), and the case is listed in sign
 less than 50 mV of Vds - Vdsat at every corner but ss_cold, down to -17.7 mV at ff_hot, because the
 dummies see the lowest gate voltage of the row at the ends of the full scale and the tail's Vdsat
 grows with the bias current. Not fixed yet, and listed; thresholds, gain and codes hold there.
+
+## Model, test mode and logic
+
+**TEST_SDO high after test mode ended.** The first cut of the test mode cleared the frame register
+at the first edge after the synchronized TEST_EN fell, so TEST_SDO could stay high for one more
+cycle. It came up while the logic bench's check of the end of test mode was written. TEST_SDO is now the register's
+top bit gated by the synchronized enable, so it falls with it.
+
+**Comparator trip search that flipped back.** Within about 0.1 mV of its trip point a comparator's
+decision depends on the one before it, so a bisection on the extracted array could read 1 and then
+0 at the same step. The model bench's search now keeps the interval around that region and fails
+only when it is wider than 1 mV.
+
+**Slow DC sweep.** Nearly every point of the frontend's DC sweep falls back to gmin stepping, about
+0.6 s a point, and a 1 mV sweep took 8.5 minutes. The model bench sweeps in 5 mV steps and places
+each threshold between two points, which the agreement row then checks against the transistor ramp.
+
