@@ -172,6 +172,6 @@ decision depends on the one before it, so a bisection on the extracted array cou
 only when it is wider than 1 mV.
 
 **Slow DC sweep.** Nearly every point of the frontend's DC sweep falls back to gmin stepping, about
-0.6 s a point, and a 1 mV sweep took 8.5 minutes. The model bench sweeps in 5 mV steps and places
+0.6 s a point, and a 1 mV sweep took 8.5 minutes. The model bench sweeps in 5 mV steps and interpolates
 each threshold between two points, which the agreement row then checks against the transistor ramp.
 
