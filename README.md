@@ -37,29 +37,37 @@ samples at each corner.
 | Row | Limit | Worst over corners and samples | Where | Netlist |
 |---|---|---|---|---|
 | Wrong codes at the 16 code centres | 0 | 0 | every corner | extracted array |
-| DNL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.28 LSB | tt, sample 2 | extracted array |
-| INL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.26 LSB | tt, sample 2 | extracted array |
-| DNL at 250 MS/s (stretch) | 0.5 LSB | 0.28 LSB | tt, sample 2 | extracted array |
+| DNL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.28 LSB | tt and ss_cold, sample 2 | extracted array |
+| INL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.26 LSB | tt and ss_cold, sample 2 | extracted array |
+| DNL at 250 MS/s (stretch) | 0.5 LSB | 0.28 LSB | tt and ss_cold, sample 2 | extracted array |
 | Largest sine error, 96.875 MHz, 64 codes | 1 LSB | 1 LSB | every corner | extracted array |
 | Wake from zero bias to 16 correct codes, mismatch | 100 ns | 22.5 ns | every corner and sample | extracted array |
-| VDDA current in power-down, CLK running | 5 uA | 0.55 uA | ff_hot, VDDD 1.98 V | extracted array |
+| VDDA current in power-down, CLK running | 5 uA | 0.57 uA | ff_hot, VDDD 1.98 V | extracted array |
 | Current into REFP in power-down | 1 uA | 0.00013 uA | ff_hot | extracted array |
 | VDDA power at 200 MS/s | 8 mW | 4.13 mW | tt | extracted array |
 | Comparator resolve time at 5 mV, in the converter with clkgen | 2.0 ns | 1.77 ns | ss_cold | extracted array |
 | Comparator of the array alone (signoff/gunsol_array.toml) | 2.0 ns | 1.78 ns | ss_cold | extracted |
 | Array DRC and LVS | clean, matched | clean, matched | | layout |
 | Bias start-up (PD release, 10 us and 1 ms ramps) | 50 ns | 20.9 ns | ss_cold | schematic |
-| SNDR, model | 22 dB | not built | | |
-| Model transitions against the transistor ramp | 10 mV | not built | | |
-| Encoder bench, reset test and flow | | not built | | |
+| SNDR near Nyquist, 0.95 of full scale | 22 dB | 25.96 dB | ss_cold | model from block runs with the extracted array |
+| Model transitions against the transistor ramp | 10 mV | 3.2 mV | tt | model and extracted array |
+| Failed checks of the encoder bench around the model | 0 | 0 | | RTL and model, Icarus |
+| Unknown outputs after reset | 0 | 0 | | RTL, Icarus |
+| Encoder setup slack, ss_n40C_1v60 and ff_n40C_1v95, 5 ns, 5% derate | 0 ns | 1.235 ns | ss_n40C_1v60 | routed encoder, extracted parasitics |
+| Encoder hold slack, same corners | 0 ns | 0.199 ns | ss_n40C_1v60 | routed encoder, extracted parasitics |
+| Router violations of the encoder | 0 | 0 | | routed encoder |
+| Test-mode words on TEST_SDO at a DC input, three frames | 0 wrong | 0 wrong | every corner | extracted array |
 
-The table is from one run of `.ci/run` on a clean clone of this tree (`signoff run` on both
-configurations, all rows, all corners). `signoff run signoff/gunsol.toml` ended SIGNOFF OPEN with only the model
-and logic rows open, and `signoff run signoff/gunsol_array.toml` ended SIGNOFF PASS, with the
-planted faults caught in both. The project's own rows in signoff/gunsol.toml
-(frontend thresholds, gain, bandwidth, headroom, span and power-down current; comparator capture
-window, early arrival and clock delay; NBIAS settling after a release and after a 10 ns sleep; the
-REFP peak on supply ramps; the held code and zero NBIAS of the wake bench) were met in the same run.
+The table is from one run of `.ci/run` on a clean clone of commit 6e1a854 (`signoff run` on both
+configurations, all rows, all corners). `signoff run signoff/gunsol.toml` and `signoff run
+signoff/gunsol_array.toml` both ended SIGNOFF PASS, with all five planted faults caught (start-up
+that never lets go, ladder switch always on, a ladder segment of the wrong width that the model's
+SNDR catches, a Gray bit off by one in the encoder, and in the array's configuration a missing CLKC
+leaf). The project's own rows in signoff/gunsol.toml (frontend thresholds, gain, bandwidth,
+headroom, span and power-down current; comparator capture window, early arrival and clock delay;
+NBIAS settling after a release and after a 10 ns sleep; the REFP peak on supply ramps; the held
+code and zero NBIAS of the wake bench; the test-mode frames) were met in the same run. The run took
+64 minutes of wall time before `make test`. doc/datasheet.md gives every row at every corner.
 
 Outside CI, `make crossings` ran each block's shortest bench at the other pairings of process,
 supply, temperature, input common mode and passives (doc/crossings.md), and `make mismatch` ran 30
@@ -67,8 +75,8 @@ ramp samples and 10 wake samples at tt (doc/mismatch.md). With the budget's full
 NBIAS was 2.2 mV off at tt and 2.5 mV off at ff_hot 35 ns after release, against 3 mV (a copy of the
 bias_start deck with the extra load, run outside signoff and not kept, schematic).
 
-The ladder draws 100 uA from the reference (REFP to REFN) in conversion, which the datasheet will
-list apart from VDDA.
+The ladder draws 90 to 111 uA from the reference (REFP to REFN) in conversion over the corners,
+which the datasheet lists apart from VDDA.
 
 ## Use
 

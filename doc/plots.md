@@ -11,9 +11,8 @@ The plots in doc/ are drawn by post/datasheet_plots.tcl with gnuplot (Debian pac
 
 `make plots` reads build/signoff/gunsol, where `signoff run signoff/gunsol.toml` leaves its runs. PLOT_RUN names another run, a plot can take its own (LINEARITY_RUN, SINE_RUN, WAKE_RUN, TRANSITIONS_RUN), and PLOTS picks the plots. A missing run folder or record stops the script with a message.
 
-The PNGs now in doc/ were drawn with
-
-    make plots PLOTS="linearity sine wake" LINEARITY_RUN=build/mismatch/ramp \
-        SINE_RUN=build/sim-sine-tt WAKE_RUN=build/sim-wake-tt
-
-so they come from tt alone, on transistors with the extracted comparator array. The linearity plot is the worst of the 30 samples of `make mismatch` (sample 9, INL 0.351 LSB). The sine and wake plots come from `signoff sim signoff/gunsol.toml sine --corner tt` and the same for wake (three samples, each waking in 22.5 ns). They should be redrawn from a whole `signoff run`, which covers every corner. model_transitions.png is not drawn yet, because the agreement bench does not exist yet. Its plot has only been tried on a file made for the tests.
+The PNGs now in doc/ were drawn by `make plots` inside the clean-clone run of `.ci/run` on commit
+6e1a854, from its `signoff run signoff/gunsol.toml`, and copied here. They come from transistors with
+the extracted comparator array (the model for the model's transitions). The worst runs were ss_cold
+sample 2 for DNL and INL, ff_hot for the sine, ff_hot sample 1 for the wake (every run reads 22.5 ns)
+and tt for the transitions (3.2 mV).

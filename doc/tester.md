@@ -36,4 +36,4 @@ For example, with comparator 5 tripping 40 mV late at -110 mV, code 4 is 1.8 LSB
 
 ## Verification
 
-tests/tester.test builds its records with an ideal converter of given trip points, framed as the encoder frames them, so each case states its own answer. It checks known trip points and their DNL and INL, the same trip points on a rising and a falling ramp, the late comparator 5 above, a truncated readout, a missing start bit, a bubble and garbled records. Two more cases read the encoder's own readout, with the RTL encoder in Icarus fed by the same ideal converter (tests/cases/tester_readout_tb.sv), on a rising and a falling ramp. The procedure has not yet been run on a record from the transistor converter or the model, because neither bench writes one yet.
+tests/tester.test builds its records with an ideal converter of given trip points, framed as the encoder frames them, so each case states its own answer. It checks known trip points and their DNL and INL, the same trip points on a rising and a falling ramp, the late comparator 5 above, a truncated readout, a missing start bit, a bubble and garbled records. Two more cases read the encoder's own readout, with the RTL encoder in Icarus fed by the same ideal converter (tests/cases/tester_readout_tb.sv), on a rising and a falling ramp. The logic bench runs the whole procedure on test-mode ramps of the model around the encoder RTL (doc/logic.md), and the testmode bench reads the frames of the transistor converter with `gunsol::tester::words` at every corner. The procedure has not been run on a transistor ramp in test mode, which would take 16 CLK cycles a step.
