@@ -211,6 +211,6 @@ with the extracted array as load:
   but ss_cold, while thresholds, gain and codes hold.
 
 At the corners themselves the bias draws 87 uA at ff_hot against its 60 uA budget, which the power
-figures above include. The array's supply rails are metal 1 only and their IR drop has not been checked, because the
-extraction is capacitance only. The model leaves out comparator noise, metastability, aperture
+figures above include. The array's supply rails are metal 1 only and their IR drop has not been
+checked, because the extraction is capacitance only. The model leaves out comparator noise, metastability, aperture
 error and kickback.
