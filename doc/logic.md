@@ -45,4 +45,4 @@ From `signoff sim signoff/gunsol.toml flow --corner tt` and `signoff sim signoff
 | failures (7209 checks, 1 sample skipped) | 0 at most | 0 |
 | reset_unknowns | 0 at most | 0 |
 
-The worst setup path at the slow corner runs from the test-mode frame counter through an or4_1 into the frame register. At the slow corner the worst hold is on the T inputs, because the fixed 0.40 ns minimum input delay meets the slow corner's longer clock tree (about 0.55 ns to the registers), and the flow padded those paths with delay cells. At the fast corner the worst hold is on the TEST_EN synchronizer. The flow takes about a minute. The planted fault was applied to a scratch copy with `patch -p1` and gave `failures = 349` there; it has not yet been run through `signoff run`.
+The worst setup path at the slow corner runs from the test-mode frame counter through an or4_1 into the frame register. At the slow corner the worst hold is on the T inputs, because the fixed 0.40 ns minimum input delay meets the slow corner's longer clock tree (about 0.55 ns to the registers), and the flow padded those paths with delay cells. At the fast corner the worst hold is on the TEST_EN synchronizer. The flow takes about a minute. The planted fault was applied to a scratch copy with `patch -p1` and gave `failures = 349` there; in the clean-clone CI run of commit 6e1a854, signoff's own fault run read the same 349 failures and counted it caught.
