@@ -31,7 +31,8 @@ the extracted array and 3.9 CPU minutes with `--schematic` (user time of `signof
 The spec check of signoff/gunsol.toml took 3,332 s of wall time and its four planted faults 363 s.
 The whole of signoff/gunsol_array.toml (DRC, LVS, extraction, the array bench at three corners and
 the layout fault) took about two minutes. The CI script reached `make test` after 3,830 s (64
-minutes), inside CI's 120-minute limit but over its 30-minute aim. The ramps are more than half of
+minutes), inside CI's 120-minute limit but over its 30-minute aim. A second clean-clone run, on
+commit a13ac3d, reached `make test` after 3,456 s (58 minutes) with the same figures in every row. The ramps are more than half of
 the cost, and the stretch ramp at 250 MS/s alone about a third, so a cheaper ramp (a coarser step
 between the clock edges, or fewer records saved) is the first thing to try when CI has to shrink.
 
