@@ -3,8 +3,7 @@ source [file join [file dirname [file normalize [info script]]] model_lib.tcl]
 
 gunsol::model::run {
     set directory [gunsol::model::environment SIGNOFF_DIR]
-    set parameters [gunsol::model::block_parameters $directory]
-    set parameter_file [gunsol::model::write_parameters [file join $directory gunsol_model.par] $parameters]
+    lassign [gunsol::model::parameters_here $directory] parameters parameter_file
     set model [gunsol::model::model_transitions $directory $parameter_file]
     set transistor [gunsol::model::transistor_transitions $directory]
     gunsol::model::write_transitions [file join $directory transitions.txt] $model $transistor

@@ -3,8 +3,7 @@ source [file join [file dirname [file normalize [info script]]] model_lib.tcl]
 
 gunsol::model::run {
     set directory [gunsol::model::environment SIGNOFF_DIR]
-    set parameters [gunsol::model::block_parameters $directory]
-    set parameter_file [gunsol::model::write_parameters [file join $directory gunsol_model.par] $parameters]
+    lassign [gunsol::model::parameters_here $directory] parameters parameter_file
     set sndr [gunsol::model::sine_sndr $directory $parameter_file]
 
     set worst_offset 0.0

@@ -106,6 +106,13 @@ proc gunsol::model::sndr_db {codes cycles} {
     return [expr {10.0 * log10($signal / $rest)}]
 }
 
+# Block simulations in the run folder and the parameter file written from them
+proc gunsol::model::parameters_here {directory} {
+    set parameters [block_parameters $directory]
+    set parameter_file [write_parameters [file join $directory gunsol_model.par] $parameters]
+    return [list $parameters $parameter_file]
+}
+
 # Decks
 
 # Deck text with every .include of a $ROOT file put in its place, because ngspice expands no $ROOT.

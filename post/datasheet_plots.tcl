@@ -47,6 +47,15 @@ proc gunsol::plots::worst {entries} {
     return $result
 }
 
+# Worst entry over every run folder of a bench, each scored by the entry procedure
+proc gunsol::plots::worst_run {run bench record entry} {
+    set entries {}
+    foreach folder [run_folders $run $bench $record] {
+        lappend entries [$entry $folder]
+    }
+    return [worst $entries]
+}
+
 # Netlist of a whole-converter run, read from the cells that signoff put into its deck
 proc gunsol::plots::netlist {folder} {
     set path [file join $folder cells.spice]
@@ -136,11 +145,7 @@ proc gunsol::plots::sine_entry {folder} {
 }
 
 proc gunsol::plots::worst_sine {run} {
-    set entries {}
-    foreach folder [run_folders $run sine sine.txt] {
-        lappend entries [sine_entry $folder]
-    }
-    return [worst $entries]
+    return [worst_run $run sine sine.txt sine_entry]
 }
 
 # Wake record with the code at D at every point. A converter that never wakes scores highest.
@@ -163,11 +168,7 @@ proc gunsol::plots::wake_entry {folder} {
 }
 
 proc gunsol::plots::worst_wake {run} {
-    set entries {}
-    foreach folder [run_folders $run wake wake.txt] {
-        lappend entries [wake_entry $folder]
-    }
-    return [worst $entries]
+    return [worst_run $run wake wake.txt wake_entry]
 }
 
 # Transitions of the agreement bench: header "k model_mv transistor_mv", then k = 1 to 15
@@ -217,11 +218,7 @@ proc gunsol::plots::transitions_entry {folder} {
 }
 
 proc gunsol::plots::worst_transitions {run} {
-    set entries {}
-    foreach folder [run_folders $run agreement transitions.txt] {
-        lappend entries [transitions_entry $folder]
-    }
-    return [worst $entries]
+    return [worst_run $run agreement transitions.txt transitions_entry]
 }
 
 # Any output on stderr, a warning too, fails the plot, because gnuplot warns and goes on where a
