@@ -49,7 +49,7 @@ set wr_vecnames
 save v(vdda) v(pda) v(nbias) i(vtail) i(vidd) i(vrefp)
 
 * PD release
-tran 50p 600n 0 50p
+tran 50p 600n 0 100p
 wrdata bias_release.txt v(vdda) v(pda) i(vtail)
 meas tran nbias_35 find v(nbias) at=55.05n
 meas tran nbias_end find v(nbias) at=600n
@@ -66,7 +66,7 @@ echo "pd_leak_ua = $&pd_current"
 alterparam pdon = 0
 alterparam nap = 1
 reset
-tran 50p 600n 0 50p
+tran 50p 600n 0 100p
 meas tran nbias_awake find v(nbias) at=100n
 meas tran nbias_nap find v(nbias) at=145.05n
 meas tran nbias_settled find v(nbias) at=600n

@@ -15,7 +15,7 @@ VPD pd_src 0 0
 
 .control
 save v(clk) v(vin) v(d3) v(d2) v(d1) v(d0) v(xadc.xcore.xfront.r10) v(xadc.xcore.xfront.r0) v(refp_src) v(refn_src)
-tran 20p $&stop $&record_start
+tran 20p $&stop $&record_start 100p
 
 * Ladder span against the reference sources, before their 10 Ohm
 meas tran ladder_top avg v(xadc.xcore.xfront.r10) from=$&record_start to=$&last_sample

@@ -12,7 +12,7 @@ VPD pd_src 0 {vddd}
 
 .control
 save i(VDDA) i(VREFP)
-tran 50p $&stop
+tran 50p $&stop 0 100p
 
 * Averages over 100 cycles
 meas tran idda avg i(VDDA) from=$&average_start to=$&stop

@@ -14,7 +14,7 @@ VPD pd_src 0 0
 
 .control
 save v(clk) v(vin) v(d3) v(d2) v(d1) v(d0)
-tran 20p $&stop $&record_start
+tran 20p $&stop $&record_start 100p
 linearize v(clk) v(vin) v(d3) v(d2) v(d1) v(d0)
 let clk = v(clk)
 let vin = v(vin)

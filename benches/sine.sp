@@ -14,7 +14,7 @@ VPD pd_src 0 0
 
 .control
 save v(clk) v(vin) v(d3) v(d2) v(d1) v(d0) v(vdda) i(VDDA) i(VREFP)
-tran 20p $&stop $&record_start
+tran 20p $&stop $&record_start 100p
 
 * VDDA power over 100 cycles
 meas tran idda avg i(VDDA) from=$&power_start to=$&power_stop

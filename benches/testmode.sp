@@ -15,7 +15,7 @@ VPD pd_src 0 0
 
 .control
 save v(clk) v(vin) v(test_en) v(test_sdo)
-tran 20p $&stop $&record_start
+tran 20p $&stop $&record_start 100p
 linearize v(clk) v(vin) v(test_en) v(test_sdo)
 let clk = v(clk)
 let vin = v(vin)

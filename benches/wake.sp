@@ -21,7 +21,7 @@ VPD pd_src 0 PWL(0 0 {sleep - 50p} 0 {sleep + 50p} {vddd} {release - 50p} {vddd}
 
 .control
 save v(clk) v(vin) v(d3) v(d2) v(d1) v(d0) v(pd_src) v(xadc.xcore.nbias)
-tran 20p $&stop
+tran 20p $&stop 0 100p
 
 * Code held before the sleep, which must be 5
 meas tran d3_held find v(d3) at=$&sleep_start

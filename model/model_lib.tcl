@@ -439,7 +439,7 @@ xarray cp1 cp2 cp3 cp4 cp5 cp6 cp7 cp8 cp9 cp10 cp11 cp12 cp13 cp14 cp15
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdda 0 vddd 0 gunsol_comparator_array
 }
     append text ".control\nsave $saved\n" \
-        [format "tran 20p %.4e\n" $stop] \
+        [format "tran 20p %.4e 0 100p\n" $stop] \
         $lets \
         "set wr_singlescale\nset wr_vecnames\n" \
         "wrdata offsets_$stage.txt $names\n" \
