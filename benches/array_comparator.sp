@@ -86,7 +86,7 @@ xcapture14 clk t14 0 0 vddd vddd q14 sky130_fd_sc_hd__dfxtp_1
 xcapture15 clk t15 0 0 vddd vddd q15 sky130_fd_sc_hd__dfxtp_1
 
 .save clkc t1 t8
-.tran 2p 14n 0 100p
+.tran 2p 14n 0 10p
 
 * CLKC edge at the array
 .meas tran clkc_rise_20 when v(clkc)='0.2*vdd' rise=2

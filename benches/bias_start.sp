@@ -1,6 +1,10 @@
 * Bias start-up: PD release, a short sleep, then 10 us and 1 ms VDDA ramps with PD held low
 .include $ROOT/spice/gunsol_frontend.spice
 
+* KLU stops with a timestep too small at the PD release at ss_cold and stalls at tt, so this deck
+* keeps ngspice's Sparse solver. It is the cheapest bench, so the cost is small.
+.option sparse
+
 .param trel = 20n
 .param pdon = 1
 .param nap = 0
@@ -49,7 +53,7 @@ set wr_vecnames
 save v(vdda) v(pda) v(nbias) i(vtail) i(vidd) i(vrefp)
 
 * PD release
-tran 50p 600n 0 100p
+tran 50p 600n 0 50p
 wrdata bias_release.txt v(vdda) v(pda) i(vtail)
 meas tran nbias_35 find v(nbias) at=55.05n
 meas tran nbias_end find v(nbias) at=600n
@@ -66,7 +70,7 @@ echo "pd_leak_ua = $&pd_current"
 alterparam pdon = 0
 alterparam nap = 1
 reset
-tran 50p 600n 0 100p
+tran 50p 600n 0 50p
 meas tran nbias_awake find v(nbias) at=100n
 meas tran nbias_nap find v(nbias) at=145.05n
 meas tran nbias_settled find v(nbias) at=600n

@@ -71,7 +71,7 @@ xarray cp1 cp2 cp3 cp4 cp5 cp6 cp7 cp8 cp9 cp10 cp11 cp12 cp13 cp14 cp15
 xcapture clk t8 0 0 vddd vddd captured sky130_fd_sc_hd__dfxtp_1
 
 .save clk clkc t8 captured
-.tran 2p 27n 0 100p
+.tran 2p 27n 0 10p
 
 * CLK to CLKC, both edges
 .meas tran clk_rise when v(clk)='vddd/2' rise=2

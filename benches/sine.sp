@@ -14,7 +14,9 @@ VPD pd_src 0 0
 
 .control
 save v(clk) v(vin) v(d3) v(d2) v(d1) v(d0) v(vdda) i(VDDA) i(VREFP)
-tran 20p $&stop $&record_start 100p
+* The sine crosses comparator 9's threshold 1.5 mV from two of its samples, where it slews 6.5 ps
+* a millivolt, so a 50 or 100 ps maximum step moves those two codes. This bench keeps 20 ps.
+tran 20p $&stop $&record_start 20p
 
 * VDDA power over 100 cycles
 meas tran idda avg i(VDDA) from=$&power_start to=$&power_stop
