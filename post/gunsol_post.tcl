@@ -334,3 +334,53 @@ proc gunsol::wake_time {record samples run} {
     }
     return {}
 }
+
+# Time of the one rising crossing of a column, such as the PD assertion
+proc gunsol::single_rise {record name threshold} {
+    set edges [crossings [column $record time] [column $record $name] $threshold rise]
+    if {[llength $edges] != 1} {
+        fail "the record needs exactly one rising edge of $name, it has [llength $edges]"
+    }
+    return [lindex $edges 0]
+}
+
+# Mean of a column over a window, trapezoid rule on the record's own points
+proc gunsol::window_average {times values from to} {
+    if {!($to > $from)} {
+        fail "window $from to $to is empty"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        fail "window $from to $to lies outside the record"
+    }
+    set previous_time $from
+    set previous [value_at $times $values $from]
+    set area 0.0
+    foreach t $times v $values {
+        if {$t <= $from} {
+            continue
+        }
+        if {$t >= $to} {
+            break
+        }
+        set area [expr {$area + ($v + $previous) / 2.0 * ($t - $previous_time)}]
+        set previous_time $t
+        set previous $v
+    }
+    set area [expr {$area + ([value_at $times $values $to] + $previous) / 2.0 * ($to - $previous_time)}]
+    return [expr {$area / ($to - $from)}]
+}
+
+# Settled current after a power-down entry: magnitudes over two back-to-back windows of one length,
+# the first starting one length after the entry, then the worse of the two and their difference.
+# A current still draining away after the entry shows as a difference between the windows.
+proc gunsol::settled_current {record name entry length} {
+    set times [column $record time]
+    set values [column $record $name]
+    set windows {}
+    foreach start {1 2} {
+        set from [expr {$entry + $start * $length}]
+        lappend windows [expr {abs([window_average $times $values $from [expr {$from + $length}]])}]
+    }
+    lassign $windows early late
+    return [list $early $late [expr {max($early, $late)}] [expr {abs($early - $late)}]]
+}

@@ -154,6 +154,101 @@ test wake-never {no run of 16 correct codes prints a failing figure} -body {
     figure $output wake_ns
 } -result 1e6
 
+# Power-down windows
+proc power_down_record {path entry currents} {
+    set handle [open $path w]
+    puts $handle "time pd vdda_current"
+    for {set i 0} {$i <= 400} {incr i} {
+        set t [expr {$i * 10e-9}]
+        set current [lindex $currents [expr {min([llength $currents] - 1, int($t / 1e-6))}]]
+        puts $handle [format "%.6e %.1f %.6e" $t [expr {$t > $entry ? 1.8 : 0.0}] $current]
+    }
+    close $handle
+    return [gunsol::read_record $path]
+}
+
+test window-ramp {a ramp averages to its value at the middle of the window} -body {
+    format %.6f [gunsol::window_average {0 1 2 3 4} {0 10 20 30 40} 0.5 3.25]
+} -result 18.750000
+
+test window-outside {a window past the end of the record fails} -body {
+    list [catch {gunsol::window_average {0 1 2} {1 1 1} 1 2.5} message] $message
+} -result {1 {gunsol post: window 1 to 2.5 lies outside the record}}
+
+test settled-falling {0.7 uA then 0.5 uA: the early window is the worse} -body {
+    # windows 1.0 to 2.0 us and 2.0 to 3.0 us after an entry at 0 s
+    set record [power_down_record $scratch/pd.txt 0 {1e-6 0.7e-6 0.5e-6 0.5e-6}]
+    lmap value [gunsol::settled_current $record vdda_current 0 1e-6] {format %.2f [expr {$value * 1e6}]}
+} -result {0.70 0.50 0.70 0.20}
+
+test settled-rising {0.5 uA then 0.7 uA: the late window is the worse} -body {
+    set record [power_down_record $scratch/pd.txt 0 {1e-6 0.5e-6 0.7e-6 0.7e-6}]
+    lmap value [gunsol::settled_current $record vdda_current 0 1e-6] {format %.2f [expr {$value * 1e6}]}
+} -result {0.50 0.70 0.70 0.20}
+
+test settled-sign {a current out of the pin counts by its magnitude} -body {
+    set record [power_down_record $scratch/pd.txt 0 {0 -0.3e-6 0.2e-6 0.2e-6}]
+    lmap value [gunsol::settled_current $record vdda_current 0 1e-6] {format %.2f [expr {$value * 1e6}]}
+} -result {0.30 0.20 0.30 0.10}
+
+test settled-short {a record that ends inside the late window fails} -body {
+    set record [power_down_record $scratch/pd.txt 0 {1e-6 0.7e-6 0.5e-6 0.5e-6}]
+    catch {gunsol::settled_current $record vdda_current 0 1.5e-6}
+} -result 1
+
+test single-rise-none {a PD that never rises fails} -body {
+    set record [power_down_record $scratch/pd.txt 5e-6 {0}]
+    list [catch {gunsol::single_rise $record pd 0.9} message] $message
+} -result {1 {gunsol post: the record needs exactly one rising edge of pd, it has 0}}
+
+# PD rises 1.25 ns after CLK edge 30 (in CLK high) or 3.75 ns after it (in CLK low); the windows
+# are 640 ns long from 792.275 ns and 1432.275 ns
+proc pd_at {entry t} {
+    return [expr {$t > $entry ? 1.8 : 0.0}]
+}
+proc two_levels {early late t} {
+    return [expr {$t < 1432.275e-9 ? $early : $late}]
+}
+proc refp_leak {t} {
+    return -1.5e-10
+}
+
+test pd-known {0.7 uA then 0.5 uA at VDDA and 0.15 nA out of REFP} -body {
+    set path [write_record $scratch/pd.txt 420 centre10 ideal \
+        {pd {pd_at 152.275e-9} vdda_current {two_levels 0.7e-6 0.5e-6} refp_current refp_leak}]
+    lassign [run_script pd $path] status output
+    list $status [figure $output idd_early_ua] [figure $output idd_late_ua] [figure $output idd_ua] \
+        [figure $output idd_window_diff_ua] [figure $output iref_ua] [expr {[figure $output iref_window_diff_ua] < 1e-9}]
+} -result {0 0.7 0.5 0.7 0.2 0.00015 1}
+
+test pd-rising {0.5 uA then 0.7 uA reads 0.7} -body {
+    set path [write_record $scratch/pd.txt 420 centre10 ideal \
+        {pd {pd_at 152.275e-9} vdda_current {two_levels 0.5e-6 0.7e-6} refp_current refp_leak}]
+    lassign [run_script pd $path] status output
+    list $status [figure $output idd_early_ua] [figure $output idd_late_ua] [figure $output idd_ua]
+} -result {0 0.5 0.7 0.7}
+
+test pd-clk-low {PD rising while CLK is low fails} -body {
+    set path [write_record $scratch/pd.txt 420 centre10 ideal \
+        {pd {pd_at 154.775e-9} vdda_current {two_levels 0.7e-6 0.5e-6} refp_current refp_leak}]
+    lassign [run_script pd $path] status output
+    list $status [string match "*CLK is low*" $output]
+} -result {1 1}
+
+test pd-short {a record that stops before the late window ends fails} -body {
+    set path [write_record $scratch/pd.txt 380 centre10 ideal \
+        {pd {pd_at 152.275e-9} vdda_current {two_levels 0.7e-6 0.5e-6} refp_current refp_leak}]
+    lassign [run_script pd $path] status output
+    list $status [string match "*outside the record*" $output]
+} -result {1 1}
+
+test pd-no-reference {a record without the REFP current fails} -body {
+    set path [write_record $scratch/pd.txt 420 centre10 ideal \
+        {pd {pd_at 152.275e-9} vdda_current {two_levels 0.7e-6 0.5e-6}}]
+    lassign [run_script pd $path] status output
+    list $status [string match "*no column refp_current*" $output]
+} -result {1 1}
+
 # Bad records
 test missing-record {a missing record fails} -body {
     lindex [run_script ramp $scratch/nothing.txt] 0

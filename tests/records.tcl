@@ -23,7 +23,7 @@ proc write_record {path cycles vin_of code_of {columns {}}} {
         set line [format "%.6e %.4f %.6f %d %d %d %d" $t $clk [{*}$vin_of $t] \
             [expr {($code >> 3) & 1}] [expr {($code >> 2) & 1}] [expr {($code >> 1) & 1}] [expr {$code & 1}]]
         foreach value_of [dict values $columns] {
-            append line [format " %.6f" [{*}$value_of $t]]
+            append line [format " %.6g" [{*}$value_of $t]]
         }
         puts $handle $line
     }
