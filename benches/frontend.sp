@@ -1,4 +1,5 @@
 Gunsol frontend: thresholds, gain, bandwidth, tail headroom, ladder span, power-down current
+.option klu
 
 .param vcm=1.10
 .include $ROOT/spice/gunsol_frontend.spice
@@ -26,7 +27,7 @@ rinp inp_src inp 100
 rinn inn_src inn 100
 
 * PD at VDDD level, 50 Ohm source with 100 ps edges
-vpd pd_src 0 dc 0 pulse(0 {vddd} 5n 100p 100p 1 2)
+vpd pd_src 0 dc 0 pulse(0 {vddd} 20n 100p 100p 1 2)
 rpd pd_src pd 50
 
 * level shifter and bias, wired as in the core
@@ -153,12 +154,14 @@ let span = (v(xfe.r10) - v(xfe.r0)) / (v(refp_src) - v(refn_src))
 let swing_v = v(cp2) - v(cn2)
 print span swing_v
 
-* power-down current of VDDA and REFP, averaged over 100 ns, the array apart
-save i(vdda) i(vrefp) i(vidd_array)
-tran 0.5n 200n
-let isupply = -(i(vdda) + i(vrefp)) - i(vidd_array)
-meas tran ipd avg isupply from=100n to=200n > /dev/null
-let idd_ua_pd = 1e6 * ipd
-print idd_ua_pd
+* power-down entry with the input at +0.4 V, VDDA and REFP currents with the array apart,
+* averaged by the post script
+save v(pd) i(vdda) i(vrefp) i(vidd_array)
+tran 1n 1.945u 15n 100p
+let pd = v(pd)
+let supply_current = -(i(vdda) + i(vrefp)) - i(vidd_array)
+set wr_singlescale
+set wr_vecnames
+wrdata frontend_pd.txt pd supply_current
 .endc
 .end

@@ -155,9 +155,9 @@ test wake-never {no run of 16 correct codes prints a failing figure} -body {
 } -result 1e6
 
 # Power-down windows
-proc power_down_record {path entry currents} {
+proc power_down_record {path entry currents {name vdda_current}} {
     set handle [open $path w]
-    puts $handle "time pd vdda_current"
+    puts $handle "time pd $name"
     for {set i 0} {$i <= 400} {incr i} {
         set t [expr {$i * 10e-9}]
         set current [lindex $currents [expr {min([llength $currents] - 1, int($t / 1e-6))}]]
@@ -248,6 +248,36 @@ test pd-no-reference {a record without the REFP current fails} -body {
     lassign [run_script pd $path] status output
     list $status [string match "*no column refp_current*" $output]
 } -result {1 1}
+
+# Frontend: PD crosses at 5 ns, so the windows run 0.645 to 1.285 us and 1.285 to 1.925 us, and
+# the current changes level over the 10 ns before 1 us
+proc frontend_script {entry currents} {
+    global scratch
+    power_down_record $scratch/frontend_pd.txt $entry $currents supply_current
+    lassign [run_script frontend $scratch/frontend_pd.txt] status output
+    set figures $status
+    foreach name {idd_ua_pd_early idd_ua_pd_late idd_ua_pd idd_ua_pd_window_diff} {
+        set value [figure $output $name]
+        if {[string is double -strict $value]} {
+            set value [format %.2f $value]
+        }
+        lappend figures $value
+    }
+    return $figures
+}
+
+test frontend-known {0.9 uA for the first microsecond, 0.6 uA after} -body {
+    # early window: (0.345 x 0.9 + 0.01 x 0.75 + 0.285 x 0.6) / 0.64 = 0.764 uA
+    frontend_script 0 {0.9e-6 0.6e-6}
+} -result {0 0.76 0.60 0.76 0.16}
+
+test frontend-rising {0.3 uA then 0.6 uA: the late window is the worse} -body {
+    frontend_script 0 {0.3e-6 0.6e-6}
+} -result {0 0.44 0.60 0.60 0.16}
+
+test frontend-no-entry {a record whose PD never rises fails} -body {
+    lindex [frontend_script 5e-6 {0.9e-6 0.6e-6}] 0
+} -result 1
 
 # Bad records
 test missing-record {a missing record fails} -body {
