@@ -1,12 +1,15 @@
 * Gunsol wake: code 5 converted, PD asserted until NBIAS is at zero, input moved to code 10, PD released
+.option klu
 .include $ROOT/spice/gunsol_frontend.spice
 .include $ROOT/spice/gunsol_core.spice
 .include $ROOT/spice/gunsol_adc.spice
 .include $ROOT/benches/converter_stimulus.spice
 
-* Sleep and release halfway between two sampling edges, input moved in the middle of the sleep
+* Sleep at a falling CLK edge, release release_ns after a rising one, input moved in the middle
+* of the sleep. Only a release at the falling edge (the default) makes no runt CLKC pulse.
+.param release_ns = {0.5e3 / fclk_mhz}
 .param sleep = {t0 + 8.5u / fclk_mhz}
-.param release = {t0 + 16.5u / fclk_mhz}
+.param release = {release_ns * 1n + t0 + 16u / fclk_mhz}
 .param move = {(sleep + release) / 2}
 
 * The latches hold their last decision through power-down, so the input changes while the
@@ -21,7 +24,7 @@ VPD pd_src 0 PWL(0 0 {sleep - 50p} 0 {sleep + 50p} {vddd} {release - 50p} {vddd}
 
 .control
 save v(clk) v(vin) v(d3) v(d2) v(d1) v(d0) v(pd_src) v(xadc.xcore.nbias)
-tran 20p $&stop
+tran 20p $&stop 0 100p
 
 * Code held before the sleep, which must be 5
 meas tran d3_held find v(d3) at=$&sleep_start
