@@ -129,39 +129,76 @@ folder with the worst figure of its bench:
 
 VDDA power is averaged over 100 cycles of the sine bench at 200 MS/s, and the reference current is
 the current out of REFP over the same window, which the chip's reference supplies apart from VDDA.
-The encoder runs in d_cosim, so its VDDD power is not simulated. Power-down current is the VDDA
-current of the pd bench with CLK running and the sine applied, at ff_hot with VDDD at either end of
-its range. All figures are from the clean-clone CI run named above the row table, on transistors
-with the extracted comparator array.
+The encoder runs in d_cosim, so its VDDD power is not simulated. These figures are from the
+clean-clone CI run named above the row table, on transistors with the extracted comparator array.
 
-| Corner | VDDA power at 200 MS/s | Reference current | VDDA in power-down |
+| Corner | VDDA power at 200 MS/s | Reference current |
+|---|---|---|
+| tt (1.8 V, 27 C) | 4.13 mW | 99.6 uA |
+| ss_cold (1.62 V, -40 C) | 2.80 mW | 90.1 uA |
+| ff_hot (1.98 V, 125 C) | 6.43 mW | 110.5 uA |
+
+The reference current follows the ladder's res_high_po, which is about 5 kOhm at tt.
+
+## Power-down current
+
+The pd bench converts the sine for 30 cycles and then asserts PD in the middle of CLK high, with
+CLK and the sine running on. Floating nodes keep draining for microseconds after the entry (at
+ff_hot the VDDA current 100 to 200 ns after the entry is about twice the settled one), so the
+currents are averaged over two windows of 128 cycles (0.64 us) each. The first window starts 128
+cycles after PD rises and the second follows it. The larger of the two is given, and the two must
+agree within 0.05 uA, or else the entry has not settled. A window of 128 cycles holds exactly 62
+periods of the sine, whose coupling into the supplies would otherwise move each average by a few
+percent. VDDA and REFP are given apart, because the chip's reference supplies REFP.
+
+| Conditions | VDDD | VDDA, first and second window | REFP, first and second window |
 |---|---|---|---|
-| tt (1.8 V, 27 C) | 4.13 mW | 99.6 uA | |
-| ss_cold (1.62 V, -40 C) | 2.80 mW | 90.1 uA | |
-| ff_hot (1.98 V, 125 C) | 6.43 mW | 110.5 uA | 0.51 uA (VDDD 1.62 V), 0.57 uA (VDDD 1.98 V) |
+| ff_hot (1.98 V, 125 C) | 1.62 V | 0.515, 0.479 uA | 0.00017, 0.00017 uA |
+| ff_hot (1.98 V, 125 C) | 1.98 V | 0.541, 0.504 uA | 0.00017, 0.00017 uA |
+| ff, 125 C, VDDA 1.62 V, VCM 1.15 V | 1.62 V | 0.484, 0.457 uA | 0.147, 0.147 uA |
+| ff, 125 C, VDDA 1.62 V, VCM 1.15 V | 1.98 V | 0.497, 0.466 uA | 0.147, 0.147 uA |
 
-The reference current follows the ladder's res_high_po, which is about 5 kOhm at tt. In power-down
-the ladder switch is open and REFP carries 0.00013 uA at ff_hot.
+In power-down the ladder switch is open. Its gate sits at VDDA, 0.63 V above REFP at ff_hot but
+only 0.22 V above it at VDDA 1.62 V and VCM 1.15 V (REFP at 1.40 V), where the wide, minimum-length
+switch passes 0.15 uA from the reference into the ladder. The frontend bench enters power-down
+from operation in the same way, and the frontend and bias together (VDDA and REFP) draw 0.055 uA at
+tt, 0.485 uA at ff_hot and 0.600 uA at ff, 125 C, VDDA 1.62 V and VCM 1.15 V. These figures come
+from runs of the two benches alone, on transistors with the extracted comparator array, and not
+from the CI run above.
 
 ## Wake from power-down
 
 In power-down the bias is gated with NBIAS pulled to VSSA, the ladder switch is open and CLKC is held
 low, so every comparator rests in reset while CLK keeps running. The comparators' latches hold the
 last decision, so D keeps its last code. When PD falls, pdshift releases the bias and a kick charges
-NBIAS. The tails are within 5% of their final current about 20 ns later, but the preamplifiers and
-comparators decide correctly well before that, so the first correct sample is taken within two CLK
-cycles of the release and reaches D three cycles after it. PD may change at any time, and the samples
-around its edges are to be discarded.
+NBIAS. The tails are within 5% of their final current 17.0 to 20.9 ns later at the three corners
+(bias_startup row), but the preamplifiers and comparators decide correctly well before that. PD
+may change at any time, and the samples around its edges are to be discarded. A release during CLK
+high lets the clock gate pass a shortened CLKC pulse, and the comparators then decide on a tail
+current that is still rising. The wake therefore depends on where the release falls in the clock
+cycle as well as on the corner.
 
-| Step | Time after PD falls |
-|---|---|
-| Tail current within 5% of its final value (bias_startup row) | 17.0 to 20.9 ns over the corners |
-| First of 16 consecutive correct codes on D, three cycles of latency included (wake row) | 22.5 ns at every corner and mismatch sample |
+The wake is given in nanoseconds from the falling PD edge to the D edge that shows the first of 16
+consecutive correct codes, three cycles of latency included. It is at most 27.5 ns over release
+phase, corner, mismatch sample and crossing.
 
-The wake bench converts the centre of code 5, sleeps for 40 ns while the input moves to the centre
-of code 10, and releases PD, so a held code never counts as a correct one. The plot shows PD, NBIAS and D
-in one of those runs (ff_hot, sample 1; every run reads 22.5 ns). D passes through code 6 for one
-cycle before it settles on 10.
+| Release after a rising CLK edge | tt | ss_cold | ff_hot | ss, 1.62 V, 125 C |
+|---|---|---|---|---|
+| 0.2 ns | 19.8 | 24.8 | 19.8 | 24.8 |
+| 1.2 ns | 23.8 | 23.8 | 18.8 | 23.8 |
+| 2.5 ns (falling edge, wake row) | 22.5 | 22.5 | 22.5 | 22.5 to 27.5 |
+| 4.0 ns | 21.0 | 26.0 | 21.0 | 26.0 |
+
+At the three corners the 2.5 ns row holds the wake row's three mismatch samples and the other rows
+are runs without mismatch (wake_phase row). At ss and 125 C every phase was run both without
+mismatch and with the three samples, and only the falling-edge release moved with the sample. Every
+run simulates the extracted array.
+
+The wake bench converts the centre of code 5, sleeps for about 40 ns while the input moves to the
+centre of code 10, and releases PD, so a held code never counts as a correct one. The plot shows
+PD, NBIAS and D in the run with the slowest wake, whose folder its title names. In the plot shown
+(ff_hot, sample 1, release at the falling CLK edge, from a run in which every wake read 22.5 ns) D
+passes through code 6 for one cycle before it settles on 10.
 
 ![Wake](wake.png)
 
@@ -205,8 +242,6 @@ with the extracted array as load:
 
 - NBIAS is 13.1 mV below its settled value 35 ns after release at ss and 125 C (13.7 mV after a
   10 ns sleep), against a 3 mV budget. The wake still reads 22.5 to 27.5 ns there.
-- The frontend and bias draw 1.08 uA in power-down at ff, 125 C, VDDA 1.62 V and VCM 1.15 V, against
-  the 1 uA of their own budget. The pd bench was not run at that crossing.
 - The dummy preamplifiers' tails keep less than 50 mV of Vds - Vdsat at VCM 1.05 V at every corner
   but ss_cold, while thresholds, gain and codes hold.
 
