@@ -4,9 +4,11 @@
 .include $ROOT/spice/gunsol_adc.spice
 .include $ROOT/benches/converter_stimulus.spice
 
-* Sleep and release halfway between two sampling edges, input moved in the middle of the sleep
+* Sleep at a falling CLK edge, release release_ns after a rising one, input moved in the middle
+* of the sleep. Only a release at the falling edge (the default) makes no runt CLKC pulse.
+.param release_ns = {0.5e3 / fclk_mhz}
 .param sleep = {t0 + 8.5u / fclk_mhz}
-.param release = {t0 + 16.5u / fclk_mhz}
+.param release = {release_ns * 1n + t0 + 16u / fclk_mhz}
 .param move = {(sleep + release) / 2}
 
 * The latches hold their last decision through power-down, so the input changes while the
