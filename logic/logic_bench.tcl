@@ -56,10 +56,19 @@ set misses {}
 set frame_checks 0
 if {[catch {
     # ramp, a frame every 3.125 mV
-    set trips [gunsol::tester::trip_points {*}$ramp]
+    set ramp_figures [gunsol::tester::ramp_figures {*}$ramp]
+    set trips [dict get $ramp_figures trips]
     lappend misses {*}[gunsol::logic::trip_misses $trips]
+    set bubbles [dict get $ramp_figures bubble_frames]
+    if {$bubbles > 0} {
+        lappend misses "ramp frames: $bubbles frames with a bubble on an ideal converter"
+    }
+    set out_of_order [dict get $ramp_figures out_of_order]
+    if {[llength $out_of_order] > 0} {
+        lappend misses "ramp frames: comparators $out_of_order out of order on an ideal converter"
+    }
     lappend misses {*}[gunsol::logic::linearity_misses [gunsol::tester::linearity $trips]]
-    incr frame_checks 17
+    incr frame_checks 19
 } message]} {
     lappend misses "ramp frames: $message"
     incr frame_checks

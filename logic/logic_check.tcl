@@ -52,6 +52,10 @@ proc gunsol::logic::trip_misses {trips} {
     }
     set misses {}
     foreach trip $trips k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+        if {$trip eq ""} {
+            lappend misses "trip point $k not reached"
+            continue
+        }
         set error [expr {$trip - [ideal_threshold $k]}]
         if {abs($error) > $trip_tolerance} {
             lappend misses [format "trip point %d at %.3f mV, %.3f mV from ideal" $k \

@@ -1,9 +1,9 @@
-# Trip points, DNL and INL of the fifteen comparators from a test-mode ramp read on TEST_SDO
+# Trip points, bubbles, DNL and INL of the fifteen comparators from a test-mode ramp read on TEST_SDO
 source [file join [file dirname [file normalize [info script]]] gunsol_post.tcl]
 
 namespace eval gunsol::tester {
     variable frame_length 16
-    variable first_frame 2
+    variable earliest_start 2
 }
 
 proc gunsol::tester::fail {message} {
@@ -45,56 +45,92 @@ proc gunsol::tester::read_record {path} {
     return [list $vins $bits]
 }
 
-# Frame m starts with its start bit after edge 2 + 16m and carries T15 down to T1 after it
-proc gunsol::tester::words {bits} {
+# The record holds 2 + 16M cycles. The first start bit follows edge 2, or edge 3 when TEST_EN
+# met the synchronizer one cycle late, so we look for it over a whole frame from edge 2 and read
+# every whole frame from there. A late start leaves the last frame short, and that frame is dropped.
+proc gunsol::tester::frames {bits} {
     variable frame_length
-    variable first_frame
+    variable earliest_start
     set count [llength $bits]
-    set frames [expr {($count - $first_frame) / $frame_length}]
-    if {$frames < 1} {
+    if {$count < $earliest_start + $frame_length} {
         fail "the readout holds $count cycles, too few for one frame"
     }
-    set rest [expr {($count - $first_frame) % $frame_length}]
+    set rest [expr {($count - $earliest_start) % $frame_length}]
     if {$rest != 0} {
-        fail "the readout is truncated: it ends $rest bits into frame $frames"
+        set frame [expr {($count - $earliest_start) / $frame_length}]
+        fail "the readout is truncated: it ends $rest bits into frame $frame"
     }
-    set result {}
+
+    set first [lsearch -start $earliest_start $bits 1]
+    set latest [expr {$earliest_start + $frame_length - 1}]
+    if {$first < 0 || $first > $latest} {
+        fail "no start bit after edges $earliest_start to $latest"
+    }
+
+    set words {}
+    set frames [expr {($count - $first) / $frame_length}]
     for {set m 0} {$m < $frames} {incr m} {
-        set start [expr {$first_frame + $m * $frame_length}]
+        set start [expr {$first + $m * $frame_length}]
         if {[lindex $bits $start] != 1} {
             fail "frame $m has no start bit (TEST_SDO is 0 after edge $start)"
         }
-        lappend result [lrange $bits [expr {$start + 1}] [expr {$start + $frame_length - 1}]]
+        lappend words [lrange $bits [expr {$start + 1}] [expr {$start + $frame_length - 1}]]
+    }
+    return [dict create first $first words $words]
+}
+
+proc gunsol::tester::words {bits} {
+    return [dict get [frames $bits] words]
+}
+
+# Comparators (T1 first) whose bit differs from a thermometer word nearest to WORD (T15 first).
+# When two codes are equally near, as for a pair of neighbours that trip in reverse order, the
+# comparators of both count.
+proc gunsol::tester::misfits {word} {
+    set bits [lreverse $word]
+    set nearest 16
+    set marked {}
+    for {set code 0} {$code <= 15} {incr code} {
+        set differing {}
+        for {set k 1} {$k <= 15} {incr k} {
+            if {[lindex $bits [expr {$k - 1}]] != ($k <= $code)} {
+                lappend differing $k
+            }
+        }
+        if {[llength $differing] < $nearest} {
+            set nearest [llength $differing]
+            set marked {}
+        }
+        if {[llength $differing] == $nearest} {
+            lappend marked {*}$differing
+        }
+    }
+    set result {}
+    for {set k 1} {$k <= 15} {incr k} {
+        lappend result [expr {$k in $marked}]
     }
     return $result
 }
 
-# A word is T15 ... T1 and must read 0 ... 0 1 ... 1
-proc gunsol::tester::check_thermometer {word frame vin} {
-    set seen_one 0
-    foreach bit $word {
-        if {$bit == 1} {
-            set seen_one 1
-        } elseif {$seen_one} {
-            fail "frame $frame (input [format %.4f $vin] V) is not a thermometer word: [join $word {}] (T15 first)"
-        }
-    }
-}
-
-# Trip point of comparator k, midway between the highest frame input at which T_k reads 0 and
-# the lowest at which it reads 1, which holds for a rising and a falling ramp alike. The word of
-# frame m was sampled at edge 16m, so that edge's input belongs to it, not the input at the readout.
-proc gunsol::tester::trip_points {vins bits} {
+# Figures of a test-mode ramp. Trip point k is the midpoint between the highest frame input at
+# which T_k reads 0 and the lowest at which it reads 1, from that comparator's bits alone, so it
+# holds for a rising and a falling ramp and for a comparator that trips past its neighbour.
+# A comparator that never reads one of the two values gets no trip point and is listed. The word
+# of a frame was sampled two edges before its start bit, so that edge's input belongs to it.
+proc gunsol::tester::ramp_figures {vins bits} {
     variable frame_length
     if {[llength $vins] != [llength $bits]} {
         fail "[llength $vins] inputs against [llength $bits] TEST_SDO bits"
     }
+    set framing [frames $bits]
+    set sample [expr {[dict get $framing first] - 2}]
+
     set highest_zero [lrepeat 15 {}]
     set lowest_one [lrepeat 15 {}]
-    set m 0
-    foreach word [words $bits] {
-        set vin [lindex $vins [expr {$m * $frame_length}]]
-        check_thermometer $word $m $vin
+    set bubbles [lrepeat 15 0]
+    set bubble_frames 0
+    foreach word [dict get $framing words] {
+        set vin [lindex $vins $sample]
         foreach bit [lreverse $word] index {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14} {
             if {$bit == 0} {
                 set previous [lindex $highest_zero $index]
@@ -108,29 +144,90 @@ proc gunsol::tester::trip_points {vins bits} {
                 }
             }
         }
-        incr m
+        set misfit [misfits $word]
+        if {1 in $misfit} {
+            incr bubble_frames
+            set bubbles [lmap count $bubbles flag $misfit {expr {$count + $flag}}]
+        }
+        incr sample $frame_length
     }
 
     set trips {}
+    set unreached {}
     foreach zero $highest_zero one $lowest_one k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-        if {$zero eq ""} {
-            fail "T$k never reads 0, so the ramp does not reach below its trip point"
+        if {$zero eq "" || $one eq ""} {
+            lappend trips {}
+            lappend unreached $k
+        } else {
+            lappend trips [expr {($zero + $one) / 2.0}]
         }
-        if {$one eq ""} {
-            fail "T$k never reads 1, so the ramp does not reach above its trip point"
-        }
-        lappend trips [expr {($zero + $one) / 2.0}]
     }
-    return $trips
+
+    # comparator k out of order when it trips at or below comparator k - 1
+    set out_of_order {}
+    for {set k 2} {$k <= 15} {incr k} {
+        set below [lindex $trips [expr {$k - 2}]]
+        set trip [lindex $trips [expr {$k - 1}]]
+        if {$below ne "" && $trip ne "" && $trip <= $below} {
+            lappend out_of_order $k
+        }
+    }
+
+    return [dict create frames [llength [dict get $framing words]] first [dict get $framing first] \
+        trips $trips unreached $unreached bubble_frames $bubble_frames bubbles $bubbles \
+        out_of_order $out_of_order]
+}
+
+# Trip points T1 to T15 in volts, empty where the ramp did not reach a comparator
+proc gunsol::tester::trip_points {vins bits} {
+    return [dict get [ramp_figures $vins $bits] trips]
 }
 
 # DNL (codes 1 to 14) and INL (transitions 1 to 15) of the trip points, with the ramp bench's
-# end-point fit, and the largest magnitude of each
+# end-point fit, and the largest magnitude of each. Trip points out of order give a code of
+# negative width, which shows as a DNL below -1.
 proc gunsol::tester::linearity {trips} {
+    if {[llength $trips] == 15 && "" in $trips} {
+        fail "DNL and INL need all fifteen trip points"
+    }
     set result [gunsol::endpoint_linearity $trips]
     dict set result dnl_lsb [gunsol::largest_magnitude [dict get $result dnl]]
     dict set result inl_lsb [gunsol::largest_magnitude [dict get $result inl]]
     return $result
+}
+
+proc gunsol::tester::report {figures} {
+    set lines {}
+    lappend lines "frames = [dict get $figures frames]"
+    lappend lines "first_start_edge = [dict get $figures first]"
+    foreach trip [dict get $figures trips] k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+        if {$trip ne ""} {
+            lappend lines [format "trip%d_mv = %.2f" $k [expr {$trip * 1000}]]
+        }
+    }
+    set unreached [dict get $figures unreached]
+    if {[llength $unreached] > 0} {
+        lappend lines "not_reached = $unreached"
+    }
+    lappend lines "bubble_frames = [dict get $figures bubble_frames]"
+    foreach count [dict get $figures bubbles] k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+        lappend lines "bubbles$k = $count"
+    }
+    set out_of_order [dict get $figures out_of_order]
+    lappend lines "order_errors = [llength $out_of_order]"
+    foreach k $out_of_order {
+        lappend lines "Comparator $k trips at or below comparator [expr {$k - 1}]."
+    }
+    if {[llength $unreached] > 0} {
+        lappend lines "DNL and INL are not given, because the ramp did not take\
+            [expr {[llength $unreached] == 1 ? {comparator} : {comparators}}] [join $unreached {, }]\
+            through a trip point."
+    } else {
+        set linearity [linearity [dict get $figures trips]]
+        lappend lines [format "dnl_lsb = %.4f" [dict get $linearity dnl_lsb]]
+        lappend lines [format "inl_lsb = %.4f" [dict get $linearity inl_lsb]]
+    }
+    return [join $lines \n]
 }
 
 # Command line: tclsh post/tester.tcl RECORD
@@ -141,12 +238,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     gunsol::run {
         lassign [gunsol::tester::read_record [lindex $argv 0]] vins bits
-        set trips [gunsol::tester::trip_points $vins $bits]
-        set linearity [gunsol::tester::linearity $trips]
+        set text [gunsol::tester::report [gunsol::tester::ramp_figures $vins $bits]]
     }
-    foreach trip $trips k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-        puts [format "trip%d_mv = %.2f" $k [expr {$trip * 1000}]]
-    }
-    puts [format "dnl_lsb = %.4f" [dict get $linearity dnl_lsb]]
-    puts [format "inl_lsb = %.4f" [dict get $linearity inl_lsb]]
+    puts $text
 }

@@ -48,14 +48,15 @@ proc gunsol::ideal_word {vin} {
 gunsol::run {
     set record [gunsol::read_record [gunsol::record_path testmode.txt]]
     lassign [gunsol::test_mode_cycles $record] vins bits
-    set words [gunsol::tester::words $bits]
+    set frames [gunsol::tester::frames $bits]
+    set words [dict get $frames words]
+    set sample [expr {[dict get $frames first] - 2}]
     set errors 0
-    set m 0
     foreach word $words {
-        if {$word ne [gunsol::ideal_word [lindex $vins [expr {16 * $m}]]]} {
+        if {$word ne [gunsol::ideal_word [lindex $vins $sample]]} {
             incr errors
         }
-        incr m
+        incr sample 16
     }
 }
 puts "testmode_frames = [llength $words]"

@@ -80,6 +80,12 @@ test trips-count {fourteen trip points fail} -body {
     gunsol::logic::trip_misses [lrange [ideal_trips] 1 end]
 } -returnCodes error -result {14 trip points, not 15}
 
+test trips-unreached {a comparator that the ramp did not reach is a miss} {
+    set trips [ideal_trips]
+    lset trips 14 {}
+    gunsol::logic::trip_misses $trips
+} {{trip point 15 not reached}}
+
 test linearity-inl {INL over the bound, DNL under} {
     gunsol::logic::linearity_misses {dnl_lsb 0.005 inl_lsb 0.02}
 } {{inl_lsb 0.0200 on an ideal converter}}

@@ -8,17 +8,20 @@ set scratch [makeDirectory tester_records]
 
 # Ideal converter with the given trip points (T1 first), read out as the encoder frames it. The
 # input moves by step/16 every cycle, so frame m sees start + m x step at edge 16m. The grid used
-# below puts every trip point halfway between two frame inputs, so each is found exactly.
-proc test_mode_bits {trips start step frames} {
+# below puts every trip point halfway between two frame inputs, so each is found exactly. With
+# late set, TEST_EN reaches the synchronizer one edge later: every frame moves one edge on, and
+# the record keeps its length of 2 + 16 x frames cycles.
+proc test_mode_bits {trips start step frames {late 0}} {
     set vins {}
-    set bits {0 0}
+    set bits [lrepeat [expr {2 + $late}] 0]
     for {set m 0} {$m < $frames} {incr m} {
-        set vin [expr {$start + $m * $step}]
+        set vin [expr {$start + ($m + $late / 16.0) * $step}]
         lappend bits 1
         foreach trip [lreverse $trips] {
             lappend bits [expr {$vin > $trip}]
         }
     }
+    set bits [lrange $bits 0 [expr {1 + 16 * $frames}]]
     for {set i 0} {$i < [llength $bits]} {incr i} {
         lappend vins [expr {$start + $i * $step / 16.0}]
     }
@@ -61,6 +64,10 @@ proc falling {trips} {
 proc rounded {values {digits 6}} {
     set result {}
     foreach value $values {
+        if {$value eq ""} {
+            lappend result {}
+            continue
+        }
         set text [format "%.${digits}f" $value]
         if {$text == 0} {
             set text [format "%.${digits}f" 0]
@@ -106,10 +113,21 @@ test words-no-start-bit {a frame without its start bit fails} -body {
     error_of {gunsol::tester::words $bits}
 } -result {gunsol tester: frame 2 has no start bit (TEST_SDO is 0 after edge 34)}
 
-test words-late-record {a record that starts one edge late loses its start bits} -body {
+test words-late-enable {TEST_EN one cycle late moves the frames one edge on and drops the short last one} -body {
+    lassign [test_mode_bits [trips_with {}] -0.4525 0.005 182 1] vins bits
+    set frames [gunsol::tester::frames $bits]
+    list [llength $bits] [dict get $frames first] [llength [dict get $frames words]]
+} -result {2914 3 181}
+
+test words-no-first-start-bit {a record without a start bit in its first frame fails} -body {
     lassign [rising [trips_with {}]] vins bits
-    string match "*has no start bit*" [error_of {gunsol::tester::words [concat [lrange $bits 1 end] 0]}]
-} -result 1
+    lset bits 2 0
+    error_of {gunsol::tester::words $bits}
+} -result {gunsol tester: no start bit after edges 2 to 17}
+
+test words-silent {a record in which TEST_SDO never rises fails} -body {
+    error_of {gunsol::tester::words [lrepeat 50 0]}
+} -result {gunsol tester: no start bit after edges 2 to 17}
 
 # Trip points
 test trips-ideal {an ideal converter gives the ideal trip points} -body {
@@ -125,17 +143,63 @@ test trips-falling {a falling ramp gives the same trip points as a rising one} -
     list [trips_of [rising $trips]] [trips_of [falling $trips]]
 } -result [list [rounded [trips_with {3 0.015 5 0.040 10 -0.030}]] [rounded [trips_with {3 0.015 5 0.040 10 -0.030}]]]
 
-test trips-bubble {a word that is not a thermometer code fails} -body {
+test trips-bubble {one flipped bit is a bubble of its own comparator, and the midpoint rule spans it past T6} -body {
     lassign [rising [trips_with {}]] vins bits
     # frame 100 (input +0.0475 V) reads code 8, and its T5 is sent after edge 2 + 1600 + 11
     lset bits 1613 0
-    error_of {gunsol::tester::trip_points $vins $bits}
-} -result {gunsol tester: frame 100 (input 0.0475 V) is not a thermometer word: 000000011101111 (T15 first)}
+    set figures [gunsol::tester::ramp_figures $vins $bits]
+    list [dict get $figures bubble_frames] [dict get $figures bubbles] \
+        [rounded [lindex [dict get $figures trips] 4]] [dict get $figures out_of_order]
+} -result {1 {0 0 0 0 1 0 0 0 0 0 0 0 0 0 0} -0.050000 6}
 
-test trips-out-of-range {a ramp that never reaches the top trip point fails} -body {
+test trips-past-neighbour {comparator 5 at +70 mV trips past comparator 6 and both keep their trip points} -body {
+    # frames at -97.5, -92.5, -87.5 and -82.5 mV read T6 = 1 and T5 = 0
+    set figures [gunsol::tester::ramp_figures {*}[rising [trips_with {5 0.070}]]]
+    list [rounded [lrange [dict get $figures trips] 3 6]] [dict get $figures bubble_frames] \
+        [dict get $figures bubbles] [dict get $figures out_of_order]
+} -result {{-0.200000 -0.080000 -0.100000 -0.050000} 4 {0 0 0 0 4 4 0 0 0 0 0 0 0 0 0} 6}
+
+test trips-past-neighbour-falling {the same comparator on a falling ramp} -body {
+    set figures [gunsol::tester::ramp_figures {*}[falling [trips_with {5 0.070}]]]
+    list [rounded [lrange [dict get $figures trips] 4 5]] [dict get $figures bubble_frames] [dict get $figures out_of_order]
+} -result {{-0.080000 -0.100000} 4 6}
+
+test trips-early-neighbour {comparator 6 70 mV early gives the same bubbles and blames comparator 6 by its trip point} -body {
+    set figures [gunsol::tester::ramp_figures {*}[rising [trips_with {6 -0.070}]]]
+    list [rounded [lrange [dict get $figures trips] 4 5]] [dict get $figures bubble_frames] [dict get $figures out_of_order]
+} -result {{-0.150000 -0.170000} 4 6}
+
+test trips-toggling {a comparator that toggles over 5 mV gets the middle of that band and no bubble} -body {
+    # 1 mV a frame, so frame m sees -0.4505 + 0.001 m. T9 (trip +50 mV) reads 1 at 47.5, 49.5
+    # and 51.5 mV and 0 at 48.5, 50.5 and 52.5 mV.
+    lassign [test_mode_bits [trips_with {}] -0.4505 0.001 902] vins bits
+    foreach {m bit} {498 1 499 0 500 1 501 0 502 1 503 0} {
+        lset bits [expr {2 + 16 * $m + 1 + 15 - 9}] $bit
+    }
+    set figures [gunsol::tester::ramp_figures $vins $bits]
+    list [rounded [lindex [dict get $figures trips] 8]] [dict get $figures bubble_frames] [dict get $figures out_of_order]
+} -result {0.050000 0 {}}
+
+test trips-late-enable {TEST_EN one cycle late: every frame input moves on by one edge, 0.3125 mV} -body {
+    lassign [test_mode_bits [trips_with {}] -0.4525 0.005 182 1] vins bits
+    set errors {}
+    foreach trip [gunsol::tester::trip_points $vins $bits] ideal [trips_with {}] {
+        lappend errors [format %.4f [expr {($trip - $ideal) * 1000}]]
+    }
+    lsort -unique $errors
+} -result 0.3125
+
+test trips-out-of-range {a ramp that never reaches the top trip point gives the others and names T15} -body {
     lassign [test_mode_bits [trips_with {}] -0.4525 0.005 160] vins bits
-    error_of {gunsol::tester::trip_points $vins $bits}
-} -result {gunsol tester: T15 never reads 1, so the ramp does not reach above its trip point}
+    set figures [gunsol::tester::ramp_figures $vins $bits]
+    list [rounded [lrange [dict get $figures trips] 12 14]] [dict get $figures unreached]
+} -result {{0.250000 0.300000 {}} 15}
+
+test trips-partial {a ramp from -175 mV in 2 mV reaches comparators 5 to 7 only} -body {
+    lassign [test_mode_bits [trips_with {}] -0.175 0.002 80] vins bits
+    set figures [gunsol::tester::ramp_figures $vins $bits]
+    list [rounded [lrange [dict get $figures trips] 4 6]] [dict get $figures unreached] [dict get $figures bubble_frames]
+} -result {{-0.150000 -0.100000 -0.050000} {1 2 3 4 8 9 10 11 12 13 14 15} 0}
 
 test trips-lengths {inputs and bits of different lengths fail} -body {
     lassign [rising [trips_with {}]] vins bits
@@ -178,6 +242,17 @@ test linearity-count {fourteen trip points fail} -body {
     string match "*needs 15 transitions*" [error_of {gunsol::tester::linearity [lrange [trips_with {}] 0 13]}]
 } -result 1
 
+test linearity-missing {a missing trip point fails} -body {
+    set trips [trips_with {}]
+    lset trips 0 {}
+    error_of {gunsol::tester::linearity $trips}
+} -result {gunsol tester: DNL and INL need all fifteen trip points}
+
+test linearity-past-neighbour {comparator 5 at +70 mV widens code 4 and gives code 5 a negative width} -body {
+    set result [gunsol::tester::linearity [trips_with {5 0.070}]]
+    rounded [list {*}[lrange [dict get $result dnl] 3 5] [dict get $result dnl_lsb] [dict get $result inl_lsb]] 4
+} -result {1.4000 -1.4000 0.0000 1.4000 1.4000}
+
 test linearity-reversed {trip points in reverse order fail} -body {
     string match "*does not lie above*" [error_of {gunsol::tester::linearity [lreverse [trips_with {}]]}]
 } -result 1
@@ -200,6 +275,28 @@ test script-late-comparator {the command line prints comparator 5 40 mV late} -b
     lassign [run_tester [write_test_mode_record $scratch/ramp.txt $vins $bits]] status output
     list $status [regexp -inline {trip5_mv = \S+} $output] [regexp -inline {dnl_lsb = \S+} $output] [regexp -inline {inl_lsb = \S+} $output]
 } -result {0 {{trip5_mv = -110.00}} {{dnl_lsb = 0.8000}} {{inl_lsb = 0.8000}}}
+
+test script-past-neighbour {the command line reads comparator 5 past comparator 6 and exits 0} -body {
+    lassign [rising [trips_with {5 0.070}]] vins bits
+    lassign [run_tester [write_test_mode_record $scratch/past.txt $vins $bits]] status output
+    set lines [split $output \n]
+    list $status {*}[lsearch -all -inline -regexp $lines {^(trip[56]_mv|bubble_frames|bubbles[56]|order_errors|dnl_lsb) |^Comparator}]
+} -result {0 {trip5_mv = -80.00} {trip6_mv = -100.00} {bubble_frames = 4} {bubbles5 = 4} {bubbles6 = 4} {order_errors = 1} {Comparator 6 trips at or below comparator 5.} {dnl_lsb = 1.4000}}
+
+test script-partial {a partial ramp gives its trip points, names the others and gives no DNL} -body {
+    lassign [test_mode_bits [trips_with {}] -0.175 0.002 80] vins bits
+    lassign [run_tester [write_test_mode_record $scratch/partial.txt $vins $bits]] status output
+    set lines [split $output \n]
+    list $status [lsearch -all -inline -glob $lines trip*] [lsearch -inline -glob $lines not_reached*] \
+        [lindex $lines end] [lsearch -glob $lines dnl*]
+} -result {0 {{trip5_mv = -150.00} {trip6_mv = -100.00} {trip7_mv = -50.00}} {not_reached = 1 2 3 4 8 9 10 11 12 13 14 15} {DNL and INL are not given, because the ramp did not take comparators 1, 2, 3, 4, 8, 9, 10, 11, 12, 13, 14, 15 through a trip point.} -1}
+
+test script-late-enable {a record with TEST_EN one cycle late is read} -body {
+    lassign [test_mode_bits [trips_with {}] -0.4525 0.005 182 1] vins bits
+    lassign [run_tester [write_test_mode_record $scratch/late.txt $vins $bits]] status output
+    set lines [split $output \n]
+    list $status [lrange $lines 0 2] [lsearch -inline -glob $lines dnl*]
+} -result {0 {{frames = 181} {first_start_edge = 3} {trip1_mv = -349.69}} {dnl_lsb = 0.0000}}
 
 test script-truncated {a truncated record fails with its reason} -body {
     lassign [rising [trips_with {}]] vins bits
@@ -257,5 +354,15 @@ test encoder-falling {the encoder's readout of a falling ramp gives the same tri
     lassign [gunsol::tester::read_record [encoder_record $scratch/encoder_falling.txt +falling]] vins bits
     rounded [gunsol::tester::trip_points $vins $bits]
 } -result [rounded [trips_with {5 0.040}]]
+
+test encoder-late-enable {the encoder's readout with TEST_EN one cycle late gives the same trip points, one edge on} -body {
+    lassign [gunsol::tester::read_record [encoder_record $scratch/encoder_late.txt +late]] vins bits
+    set figures [gunsol::tester::ramp_figures $vins $bits]
+    set errors {}
+    foreach trip [dict get $figures trips] ideal [trips_with {5 0.040}] {
+        lappend errors [format %.4f [expr {($trip - $ideal) * 1000}]]
+    }
+    list [dict get $figures frames] [dict get $figures first] [lsort -unique $errors]
+} -result {181 3 0.3125}
 
 cleanupTests

@@ -1,6 +1,6 @@
 // Encoder in test mode on an ideal converter with comparator 5 40 mV late, for tests/tester.test.
 // It writes the test-mode record of a 5 mV-a-frame ramp, rising or with +falling, to the file that
-// +record= names.
+// +record= names. With +late, TEST_EN meets the synchronizer one edge after the record's edge 0.
 module tester_readout_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -14,6 +14,7 @@ module tester_readout_tb;
     real vin;
     string path;
     integer handle;
+    int late;
 
     gunsol_encoder encoder (
         .clk(clk), .rst_n(rst_n), .test_en(test_en), .thermometer(thermometer),
@@ -31,6 +32,7 @@ module tester_readout_tb;
             trips[k] = -0.35 + 0.05 * (k - 1);
         end
         trips[5] = -0.11;
+        late = $test$plusargs("late") ? 1 : 0;
         handle = $fopen(path, "w");
         $fdisplay(handle, "vin sdo");
 
@@ -40,12 +42,14 @@ module tester_readout_tb;
             #5 clk = 1'b1;
             #5 clk = 1'b0;
         end
-        test_en = 1'b1;
 
-        // Edge 0 is the first with TEST_EN high. The comparators decide at each edge and the
-        // encoder captures their word at the next.
+        // Edge 0 is the first with TEST_EN high at the pin. The comparators decide at each edge
+        // and the encoder captures their word at the next.
         for (int n = 0; n < 2 + 16 * 182; n++) begin
             vin = start + n * step / 16.0;
+            if (n == late) begin
+                test_en = 1'b1;
+            end
             #5 clk = 1'b1;
             #1;
             for (int k = 1; k <= 15; k++) begin
