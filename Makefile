@@ -109,3 +109,28 @@ mismatch: all
 	signoff sim $(CONFIG) ramp --corner tt --samples 30 --at fclk_mhz=200 --out build/mismatch/ramp > build/mismatch/ramp.log 2>&1; echo "exit status $$?" >> build/mismatch/ramp.log
 	signoff sim $(CONFIG) wake --corner tt --samples 10 --out build/mismatch/wake > build/mismatch/wake.log 2>&1; echo "exit status $$?" >> build/mismatch/wake.log
 	@cat build/mismatch/ramp.log build/mismatch/wake.log
+
+# Test-mode ramp of the transistor converter through trip points 5 and 6, outside CI, once as
+# drawn and once with comparator 5 planted 70 mV late. Each run builds and simulates in its own
+# copy of the tree, so that the planted fault never reaches this one, and the tester then reads
+# its record. Run both at once with make -j 2 tester-ramp.
+TESTER_RAMP := build/tester_ramp
+TESTER_RAMP_FAULT := tests/faults/comparator5_late.patch
+
+.PHONY: tester-ramp
+tester-ramp: $(TESTER_RAMP)/drawn.log $(TESTER_RAMP)/late.log
+	@for run in drawn late; do echo "== $$run"; cat $(TESTER_RAMP)/$$run.log; done
+
+$(TESTER_RAMP)/%.log: FORCE
+	rm -rf $(TESTER_RAMP)/$* && mkdir -p $(TESTER_RAMP)/$*/tree
+	rsync -a --exclude /build --exclude .git ./ $(TESTER_RAMP)/$*/tree/
+	$(if $(filter late,$*),patch -p1 -d $(TESTER_RAMP)/$*/tree < $(TESTER_RAMP_FAULT))
+	$(MAKE) -C $(TESTER_RAMP)/$*/tree netlists cosim layout
+	cd $(TESTER_RAMP)/$*/tree && signoff sim signoff/extra/testmode_ramp.toml testmode_ramp --corner tt -j 1 \
+		--out ../run > ../signoff.log 2>&1; echo "signoff exit status $$?" >> ../signoff.log
+	{ cat $(TESTER_RAMP)/$*/signoff.log; echo "-- tester"; \
+	  tclsh post/tester.tcl $(TESTER_RAMP)/$*/run/spec/testmode_ramp/tt/tester_record.txt 2>&1; \
+	  echo "tester exit status $$?"; } > $@
+
+.PHONY: FORCE
+FORCE:

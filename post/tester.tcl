@@ -196,6 +196,48 @@ proc gunsol::tester::linearity {trips} {
     return $result
 }
 
+# Tester record of a transient written by a bench: one entry a CLK cycle from the first edge with
+# TEST_EN high, the input at the edge and TEST_SDO halfway to the next edge, cut to 2 + 16M cycles
+proc gunsol::tester::cycles {record} {
+    set threshold [gunsol::logic_threshold $record]
+    set edges [gunsol::clock_edges $record]
+    set times [gunsol::column $record time]
+    set enable [gunsol::column $record test_en]
+    set first -1
+    for {set n 0} {$n < [llength $edges]} {incr n} {
+        if {[gunsol::value_at $times $enable [lindex $edges $n]] > $threshold} {
+            set first $n
+            break
+        }
+    }
+    if {$first < 0} {
+        gunsol::fail "TEST_EN never rises at a CLK edge"
+    }
+    set vins {}
+    set bits {}
+    for {set n $first} {$n < [llength $edges] - 1} {incr n} {
+        set t [lindex $edges $n]
+        set middle [expr {($t + [lindex $edges [expr {$n + 1}]]) / 2.0}]
+        lappend vins [gunsol::value_at $times [gunsol::column $record vin] $t]
+        lappend bits [expr {[gunsol::value_at $times [gunsol::column $record test_sdo] $middle] > $threshold}]
+    }
+    set frames [expr {([llength $bits] - 2) / 16}]
+    if {$frames < 1} {
+        gunsol::fail "no whole frame after TEST_EN rises"
+    }
+    set last [expr {1 + 16 * $frames}]
+    return [list [lrange $vins 0 $last] [lrange $bits 0 $last]]
+}
+
+proc gunsol::tester::write_record {path vins bits} {
+    set handle [open $path w]
+    puts $handle "vin sdo"
+    foreach vin $vins bit $bits {
+        puts $handle [format "%.9f %d" $vin $bit]
+    }
+    close $handle
+}
+
 proc gunsol::tester::report {figures} {
     set lines {}
     lappend lines "frames = [dict get $figures frames]"
