@@ -79,4 +79,73 @@ test testmode-missing {a missing record fails} -body {
     lindex [run_script [file join $scratch none.txt]] 0
 } -result 1
 
+# Test-mode ramp: CLK edges at 1.125 ns + 5 ns n, the input at edge n is start + step n, and D
+# after edge n + 3 is the code of the edge-n input for the given thresholds. TEST_SDO carries
+# frames of code 0 from edge 3 + 2 on, and columns names the record's columns.
+proc write_ramp_record {path start step thresholds {columns {time v(clk) vin test_en test_sdo d3 d2 d1 d0}}} {
+    set cycles 124
+    set handle [open $path w]
+    puts $handle " [join $columns { }]"
+    for {set i 0} {$i <= 20 * $cycles} {incr i} {
+        set t [expr {$i * 250e-12}]
+        set since [expr {$i * 250 - 1125}]
+        set clk [expr {($since > 0 && $since % 5000 < 2500) ? 1.8 : 0.0}]
+        set edge [expr {$since >= 0 ? $since / 5000 : -1}]
+        set vin [expr {$start + $step * $since / 5000.0}]
+        set test_en [expr {$i * 250 > 12025 ? 1.8 : 0.0}]
+        set n [expr {$edge - 3 - 2}]
+        set sdo [expr {($n >= 0 && $n % 16 == 0) ? 1.8 : 0.0}]
+        set sample [expr {$start + $step * ($edge - 3)}]
+        set code 0
+        if {$edge >= 3} {
+            foreach threshold $thresholds {
+                incr code [expr {$sample > $threshold}]
+            }
+        }
+        set row [list $t $clk $vin $test_en $sdo]
+        foreach weight {8 4 2 1} {
+            lappend row [expr {($code & $weight) ? 1.8 : 0.0}]
+        }
+        puts $handle [join [lrange $row 0 [expr {[llength $columns] - 1}]] { }]
+    }
+    close $handle
+    return $path
+}
+
+proc run_ramp_script {path} {
+    global root
+    set status [catch {exec tclsh [file join $root post testmode_ramp.tcl] $path 2>@1} output]
+    return [list $status $output]
+}
+
+# thresholds of codes 1 to 6, the upper two between the edge inputs of the ramps below
+set ramp_thresholds {-0.40 -0.35 -0.30 -0.25 -0.15 -0.10}
+
+test ramp-rising {D's transitions 5 and 6 on a rising ramp of 1 mV a cycle} -body {
+    run_ramp_script [write_ramp_record [file join $scratch ramp_rising.txt] -0.2005 0.001 $ramp_thresholds]
+} -result [list 0 "frames = 7\nD read codes 4, 5, 6 in that order.\nd_transition5_mv = -150.00\nd_transition6_mv = -100.00"]
+
+test ramp-falling {the same transitions on a falling ramp} -body {
+    run_ramp_script [write_ramp_record [file join $scratch ramp_falling.txt] -0.0805 -0.001 $ramp_thresholds]
+} -result [list 0 "frames = 7\nD read codes 6, 5, 4 in that order.\nd_transition5_mv = -150.00\nd_transition6_mv = -100.00"]
+
+test ramp-late {transition 5 moved 20 mV up is read there} -body {
+    lassign [run_ramp_script [write_ramp_record [file join $scratch ramp_late.txt] -0.2005 0.001 \
+        {-0.40 -0.35 -0.30 -0.25 -0.13 -0.10}]] status output
+    list $status [lindex [split $output \n] 2]
+} -result {0 {d_transition5_mv = -130.00}}
+
+test ramp-tester-record {the tester's record is written beside the transient and reads back} -body {
+    set path [write_ramp_record [file join $scratch ramp_record.txt] -0.2005 0.001 $ramp_thresholds]
+    run_ramp_script $path
+    source [file join $root post tester.tcl]
+    lassign [gunsol::tester::read_record [file join $scratch tester_record.txt]] vins bits
+    list [llength $bits] [format %.4f [lindex $vins 0]] [llength [gunsol::tester::words $bits]]
+} -result {114 -0.1975 7}
+
+test ramp-no-code {a record without D fails} -body {
+    lindex [run_ramp_script [write_ramp_record [file join $scratch ramp_no_code.txt] -0.2005 0.001 \
+        $ramp_thresholds {time v(clk) vin test_en test_sdo}]] 0
+} -result 1
+
 cleanupTests

@@ -57,6 +57,26 @@ With comparator 5 tripping 40 mV late at -110 mV, code 4 is 1.8 LSB wide and cod
 
 With comparator 5 at +70 mV it trips at -80 mV, past comparator 6 at -100 mV. A ramp of 5 mV a frame then has four frames (-97.5 to -82.5 mV) that read T6 = 1 and T5 = 0, which the encoder's majority turns into code 6 on D, so D alone would put a late transition on comparator 6. The procedure prints `trip5_mv = -80.00`, `trip6_mv = -100.00`, `bubble_frames = 4`, `bubbles5 = 4`, `bubbles6 = 4`, `order_errors = 1` with the line `Comparator 6 trips at or below comparator 5.`, and `dnl_lsb = 1.4000` (code 5 is -0.4 LSB wide).
 
+## Transistor ramp
+
+`make -j 2 tester-ramp` runs a test-mode ramp of the whole transistor converter (benches/testmode_ramp.sp at tt, extracted comparator array with the other blocks as schematics, KLU, 100 ps maximum step) through trip points 5 and 6 and reads its record with the procedure. The input rises 2 mV a frame from -175 mV over 82 frames, to -13 mV, so the last frame lies more than 40 frames past comparator 6. TEST_EN rises 2 ns after the 21st CLK edge, when the bias has long settled. The bench's post script (post/testmode_ramp.tcl) writes the tester's record beside the transient and prints the boundaries that D crossed, by the same midpoint rule (`d_transition5_mv` is where D goes from 4 to 5).
+
+The target runs twice, each in its own copy of the tree under build/tester_ramp: once as drawn, and once with tests/faults/comparator5_late.patch, which puts a 186 mV source in series with comparator 5's positive input. From a DC sweep of the frontend at tt, that is the differential voltage that comparator 5 sees 70 mV above its trip point. The run goes through signoff/extra/testmode_ramp.toml, which adds the bench to the converter's own configuration. It is kept out of the top of signoff/, because each run takes about 22 minutes of one core and CI runs every configuration there.
+
+| | As drawn | Comparator 5 late |
+|---|---|---|
+| D | codes 4, 5, 6, 7 in order | codes 4, 5, 6, 7 in order |
+| D transitions 5, 6, 7 (mV) | -149.06, -99.31, -49.69 | -100.94, -74.56, -50.19 |
+| `frames`, `first_start_edge` | 82, 2 | 82, 2 |
+| `trip5_mv`, `trip6_mv`, `trip7_mv` | -150.00, -100.00, -50.00 | -74.00, -100.00, -50.00 |
+| `not_reached` | 1 2 3 4 8 to 15 | 1 2 3 4 8 to 15 |
+| `bubble_frames` | 0 | 13 |
+| `bubbles5`, `bubbles6` | 0, 0 | 13, 13 |
+| `order_errors` | 0 | 1 (comparator 6 at or below comparator 5) |
+| Exit status | 0 | 0 |
+
+With the fault, frames 38 to 50 (-99 to -75 mV) read T6 = 1 and T5 = 0, and the majority of the encoder turns each into code 5 on D. D alone shows a converter whose transition 5 sits at -101 mV and transition 6 at -75 mV, which points at comparator 6. The frames give comparator 5's own trip point at -74 mV, 76 mV late, with comparator 6 in place. The extra 6 mV against the DC sweep comes from the comparator's own dynamics. Neither run reaches comparators 1 to 4 or 8 to 15, so the procedure says in words that it gives no DNL or INL.
+
 ## Verification
 
-tests/tester.test builds its records with an ideal converter of given trip points, framed as the encoder frames them, so each case states its own answer. It checks known trip points and their DNL and INL, the same trip points on a rising and a falling ramp, comparator 5 40 mV late, comparator 5 70 mV late past comparator 6 and comparator 6 70 mV early (bubbles and one order error each), a single flipped bit, a comparator that toggles over 5 mV around its trip point, TEST_EN one cycle late, a ramp that crosses comparators 5 to 7 only, a truncated readout, missing start bits and garbled records. Three more cases read the encoder's own readout, with the RTL encoder in Icarus fed by the same ideal converter (tests/cases/tester_readout_tb.sv), on a rising and a falling ramp and with TEST_EN one cycle late. The logic bench runs the whole procedure on test-mode ramps of the model around the encoder RTL (doc/logic.md), and the testmode bench reads the frames of the transistor converter with `gunsol::tester::frames` at every corner.
+tests/tester.test builds its records with an ideal converter of given trip points, framed as the encoder frames them, so each case states its own answer. It checks known trip points and their DNL and INL, the same trip points on a rising and a falling ramp, comparator 5 40 mV late, comparator 5 70 mV late past comparator 6 and comparator 6 70 mV early (bubbles and one order error each), a single flipped bit, a comparator that toggles over 5 mV around its trip point, TEST_EN one cycle late, a ramp that crosses comparators 5 to 7 only, a truncated readout, missing start bits and garbled records. Three more cases read the encoder's own readout, with the RTL encoder in Icarus fed by the same ideal converter (tests/cases/tester_readout_tb.sv), on a rising and a falling ramp and with TEST_EN one cycle late. The logic bench runs the whole procedure on test-mode ramps of the model around the encoder RTL (doc/logic.md), and the testmode bench reads the frames of the transistor converter with `gunsol::tester::frames` at every corner. tests/testmode.test checks the ramp bench's post script on synthetic transients, rising and falling, with a transition moved.
