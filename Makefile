@@ -12,11 +12,20 @@ all: netlists cosim layout
 
 cosim: build/cosim/gunsol_cosim.so
 
+# The encoder's clock gate is the kit's own cell. Verilator and Icarus both take the kit's
+# functional model (FUNCTIONAL set, UNIT_DELAY empty), so every simulation reads that, and
+# synthesis reads the cell's Liberty. The model carries a timescale and our RTL does not, so
+# Verilator is given the same one as a default.
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_MODELS := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
 # vlnggen names the library after the first .v file and builds it in the current folder
 build/cosim/gunsol_cosim.so: rtl/gunsol_cosim.v rtl/gunsol_encoder.sv
 	@test -n "$(VLNGGEN)" || { echo "ngspice's vlnggen script not found"; exit 1; }
 	@mkdir -p $(@D)
-	cd $(@D) && ngspice $(VLNGGEN) $(abspath rtl/gunsol_cosim.v) $(abspath rtl/gunsol_encoder.sv) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	cd $(@D) && ngspice $(VLNGGEN) -- --timescale 1ns/1ps -DFUNCTIONAL -DUNIT_DELAY= \
+		$(abspath rtl/gunsol_cosim.v) $(abspath rtl/gunsol_encoder.sv) $(KIT_MODELS) > vlnggen.log 2>&1 \
+		|| { tail -20 vlnggen.log; exit 1; }
 	@test -s $@
 
 netlists: $(NETLISTS)

@@ -9,6 +9,7 @@ module logic_tb;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
+    logic       pd = 1'b0;
     logic       test_en = 1'b0;
     real        vin = 0.0;
     wire [3:0]  code;
@@ -17,6 +18,7 @@ module logic_tb;
     gunsol_model dut (
         .clk      (clk),
         .rst_n    (rst_n),
+        .pd       (pd),
         .test_en  (test_en),
         .vin      (vin),
         .code     (code),
@@ -234,6 +236,23 @@ module logic_tb;
         test_en = 1'b0;
     endtask
 
+    // Edges of the encoder's gated clock while PD is high
+    bit counting_gated = 1'b0;
+    int gated_edges = 0;
+
+    always @(posedge dut.encoder.gated_clk) begin
+        if (counting_gated) begin
+            gated_edges++;
+        end
+    end
+
+    task automatic expect_now(int value, string when);
+        checks++;
+        if (code !== value) begin
+            fail($sformatf("code %0d %s, expected %0d", code, when, value));
+        end
+    endtask
+
     string record_dir = ".";
 
     initial begin
@@ -330,6 +349,42 @@ module logic_tb;
         repeat (8) @(negedge clk);
         planting = 1'b0;
         release dut.thermometer;
+        repeat (4) @(negedge clk);
+
+        // Power-down with CLK running, from the centre of code 5 to that of code 10. The clock gate
+        // passes the two edges that PD needs to cross its synchronizer and then none, so D holds 5.
+        // After the release the gate opens at the third edge, which captures the decision of the
+        // second, so D holds 5 after edges 1 to 4 and reads 10 after edge 5.
+        drive(-0.375 + 0.05 * 5);
+        sampling = 1'b1;
+        repeat (8) @(negedge clk);
+        #1300;
+        sampling = 1'b0;
+        pd = 1'b1;
+        gated_edges = 0;
+        counting_gated = 1'b1;
+        drive(-0.375 + 0.05 * 10);
+        for (int n = 1; n <= 20; n++) begin
+            @(negedge clk);
+            expect_now(5, $sformatf("after edge %0d of power-down", n));
+        end
+        #1300;
+        pd = 1'b0;
+        counting_gated = 1'b0;
+        checks++;
+        if (gated_edges != 2) begin
+            fail($sformatf("the encoder's clock passed %0d edges in power-down, expected 2", gated_edges));
+        end
+        $display("gated_edges_asleep = %0d", gated_edges);
+        for (int n = 1; n <= 5; n++) begin
+            @(negedge clk);
+            expect_now(n < 5 ? 5 : 10, $sformatf("after edge %0d from the release", n));
+            if (n == 1) begin
+                sampling = 1'b1;
+            end
+        end
+        repeat (16) @(negedge clk);
+        sampling = 1'b0;
         repeat (4) @(negedge clk);
 
         $display("checks = %0d", checks);

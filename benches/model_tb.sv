@@ -31,6 +31,7 @@ module gunsol_model_tb;
     gunsol_model dut (
         .clk      (clk),
         .rst_n    (rst_n),
+        .pd       (1'b0),
         .test_en  (test_en),
         .vin      (vin),
         .code     (code),

@@ -22,9 +22,9 @@ set_input_delay -clock clk -min 0.40 $thermometer
 set_input_transition -min 0.05 $thermometer
 set_input_transition -max 0.30 $thermometer
 
-# RST_N and TEST_EN are asynchronous to CLK (TEST_EN has its own synchronizer). They keep a bound
-# of one period on their wiring and no hold check.
-set asynchronous [get_ports {rst_n test_en}]
+# RST_N, PD and TEST_EN are asynchronous to CLK (PD and TEST_EN have their own synchronizers).
+# They keep a bound of one period on their wiring and no hold check.
+set asynchronous [get_ports {rst_n pd test_en}]
 set_input_transition 0.1 $asynchronous
 set_max_delay $period -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous

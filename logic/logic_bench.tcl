@@ -23,7 +23,12 @@ gunsol::logic::write_parameters $parameters 400e6
 
 set program [file join $out logic_tb.vvp]
 set sources [lmap name {benches/logic_tb.sv rtl/gunsol_model.sv rtl/gunsol_encoder.sv} {file join $root $name}]
-if {[catch {exec iverilog -g2012 -o $program {*}$sources 2>@1} message]} {
+if {![info exists ::env(PDK_ROOT)]} {
+    stop "PDK_ROOT is not set"
+}
+set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+lappend sources [file join $kit primitives.v] [file join $kit sky130_fd_sc_hd.v]
+if {[catch {exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $program {*}$sources 2>@1} message]} {
     stop "iverilog failed: $message"
 }
 set status [catch {exec vvp -n $program +gunsol_params=$parameters +record_dir=$out 2>@1} output]

@@ -495,13 +495,20 @@ proc gunsol::model::parameter_transitions {parameters} {
     return $result
 }
 
+# Functional models of the kit's cells, for the encoder's clock gate
+proc gunsol::model::kit_models {} {
+    set folder [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+    return [list [file join $folder primitives.v] [file join $folder sky130_fd_sc_hd.v]]
+}
+
 # Compiles the model and its testbench once into the folder
 proc gunsol::model::compile {directory} {
     variable root
     set image [file join $directory gunsol_model.vvp]
     if {[catch {
-        exec iverilog -g2012 -o $image [file join $root rtl gunsol_model.sv] \
-            [file join $root rtl gunsol_encoder.sv] [file join $root benches model_tb.sv] 2>@1
+        exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $image [file join $root rtl gunsol_model.sv] \
+            [file join $root rtl gunsol_encoder.sv] [file join $root benches model_tb.sv] \
+            {*}[gunsol::model::kit_models] 2>@1
     } message]} {
         fail "iverilog failed: $message"
     }

@@ -4,14 +4,35 @@
 // then convert Gray to binary into code (D[3:0] of the macro). A late or wrong comparator therefore disturbs one Gray bit only.
 // In test mode the raw captured word is copied into a shift register every 16 cycles and sent on test_sdo
 // as a start bit and T15 down to T1, so a tester can see each comparator behind the bubble correction.
+// PD stops every flop but its own synchronizer through the kit's clock gate, so code keeps its last value asleep.
 module gunsol_encoder (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        pd,
     input  logic        test_en,
     input  logic [15:1] thermometer,
     output logic [3:0]  code,
     output logic        test_sdo
 );
+
+    // Power-down. PD is asynchronous to CLK, so two flops on the free-running clock take it in
+    // before it reaches the gate. The gate then passes the third edge after PD falls.
+    logic [1:0] pd_sync;
+    logic       gated_clk;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd_sync <= '0;
+        end else begin
+            pd_sync <= {pd_sync[0], pd};
+        end
+    end
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK  (clk),
+        .GATE (~pd_sync[1]),
+        .GCLK (gated_clk)
+    );
 
     logic [15:1] captured;
     logic [15:1] corrected;
@@ -33,7 +54,7 @@ module gunsol_encoder (
     assign gray_next[0] = (corrected[1] & ~corrected[3]) | (corrected[5] & ~corrected[7])
                         | (corrected[9] & ~corrected[11]) | (corrected[13] & ~corrected[15]);
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             captured <= '0;
             gray     <= '0;
@@ -50,7 +71,7 @@ module gunsol_encoder (
     logic [3:0]  frame_count;
     logic [15:0] frame;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             test_sync <= '0;
         end else begin
@@ -59,7 +80,7 @@ module gunsol_encoder (
     end
 
     // start bit and raw word, loaded on count 0 and shifted out MSB first
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             frame_count <= '0;
             frame       <= '0;

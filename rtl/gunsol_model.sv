@@ -2,12 +2,14 @@
 // The differential input passes the preamplifier's single pole, and at every rising CLK edge comparator k
 // decides whether its input, gain_k x (v - threshold_k), lies above the comparator's own offset.
 // We hand the fifteen decisions to the real encoder, so the sample taken at edge n is on code after edge n + 3.
+// In power-down the comparators make no decision and hold the last one, as their latches do.
 // Parameters come from the file given by +gunsol_params=FILE; without it the model is the ideal converter.
 `timescale 1ps / 1fs
 
 module gunsol_model (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       pd,
     input  logic       test_en,
     input  real        vin,
     output logic [3:0] code,
@@ -186,15 +188,18 @@ module gunsol_model (
 
     always @(posedge clk) begin
         real preamp;
-        for (int k = 1; k <= 15; k++) begin
-            preamp = gain[k] * (settled($realtime) - threshold[k]);
-            decision[k] <= preamp > offset[k];
+        if (!pd) begin
+            for (int k = 1; k <= 15; k++) begin
+                preamp = gain[k] * (settled($realtime) - threshold[k]);
+                decision[k] <= preamp > offset[k];
+            end
         end
     end
 
     gunsol_encoder encoder (
         .clk         (clk),
         .rst_n       (rst_n),
+        .pd          (pd),
         .test_en     (test_en),
         .thermometer (thermometer),
         .code        (code),

@@ -6,10 +6,10 @@ xcore INP INN REFP REFN CLK PD
 + VDDA VSSA VDDD VSSD gunsol_core
 
 * Encoder, vectors most significant bit first
-abridge_in [CLK RST_N TEST_EN T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1]
-+ [clk_d rst_d test_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d]
+abridge_in [CLK RST_N PD TEST_EN T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1]
++ [clk_d rst_d pd_d test_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d]
 + gunsol_input_bridge
-aencoder [clk_d rst_d test_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d]
+aencoder [clk_d rst_d pd_d test_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d]
 + [d3_d d2_d d1_d d0_d sdo_d] gunsol_encoder_cosim
 abridge_out [d3_d d2_d d1_d d0_d sdo_d] [D3 D2 D1 D0 TEST_SDO] gunsol_output_bridge
 

@@ -339,8 +339,10 @@ test record-short-line {a line with one field fails} -body {
 # The encoder's own readout, simulated in Icarus
 proc encoder_record {path args} {
     global root scratch
-    exec iverilog -g2012 -o $scratch/readout.vvp [file join $root tests cases tester_readout_tb.sv] \
-        [file join $root rtl gunsol_encoder.sv]
+    set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+    exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $scratch/readout.vvp \
+        [file join $root tests cases tester_readout_tb.sv] [file join $root rtl gunsol_encoder.sv] \
+        [file join $kit primitives.v] [file join $kit sky130_fd_sc_hd.v]
     exec vvp -n $scratch/readout.vvp +record=$path {*}$args
     return $path
 }

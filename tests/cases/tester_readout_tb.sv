@@ -17,7 +17,7 @@ module tester_readout_tb;
     int late;
 
     gunsol_encoder encoder (
-        .clk(clk), .rst_n(rst_n), .test_en(test_en), .thermometer(thermometer),
+        .clk(clk), .rst_n(rst_n), .pd(1'b0), .test_en(test_en), .thermometer(thermometer),
         .code(code), .test_sdo(test_sdo)
     );
 

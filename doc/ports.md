@@ -15,4 +15,5 @@ The port order of each subcircuit. The levels above the leaf cells are written a
 - Input common mode 1.10 V (1.05 to 1.15 V); REFP = VCM + 0.25 V, REFN = VCM - 0.25 V; full scale 0.8 V differential, 1 LSB 50 mV.
 - gunsol_core (SPICE): INP INN REFP REFN CLK PD T1..T15 VDDA VSSA VDDD VSSD.
 - gunsol_adc (SPICE, the macro): INP INN REFP REFN CLK PD RST_N TEST_EN D3 D2 D1 D0 TEST_SDO VDDA VSSA VDDD VSSD.
-- gunsol_encoder (RTL): clk, rst_n, test_en, thermometer[15:1], code[3:0], test_sdo. The d_cosim wrapper gunsol_cosim has one input vector digital_in[17:0] = {CLK, RST_N, TEST_EN, T15..T1} and one output vector digital_out[4:0] = {D3..D0, TEST_SDO}.
+- gunsol_encoder (RTL): clk, rst_n, pd, test_en, thermometer[15:1], code[3:0], test_sdo. The d_cosim wrapper gunsol_cosim has one input vector digital_in[18:0] = {CLK, RST_N, PD, TEST_EN, T15..T1} and one output vector digital_out[4:0] = {D3..D0, TEST_SDO}.
+- gunsol_model (RTL): clk, rst_n, pd, test_en, vin (real), code[3:0], test_sdo.
