@@ -19,3 +19,27 @@ foreach corner $::env(CORNERS) {
   report_checks -scenes $corner -path_delay min_max -group_path_count 3 \
     -format full_clock_expanded -fields {slew cap fanout} >> $::env(REPORTS_DIR)/6_corner_paths.rpt
 }
+
+# VDDD power with the clock gate closed (PD high) and open (PD low), CLK running at every corner.
+# Asleep every input but CLK holds still. Awake T keeps OpenSTA's default activity, and RST_N and
+# TEST_EN hold still.
+set power_path $::env(REPORTS_DIR)/6_power.rpt
+set report [open $power_path w]
+close $report
+set_power_activity -input_ports {rst_n} -activity 0 -duty 1
+set_power_activity -input_ports {test_en} -activity 0 -duty 0
+foreach state {asleep awake} {
+  if {$state eq "asleep"} {
+    set_power_activity -input_ports {pd} -activity 0 -duty 1
+    set_power_activity -input_ports [get_ports {thermometer[*]}] -activity 0 -duty 0.5
+  } else {
+    set_power_activity -input_ports {pd} -activity 0 -duty 0
+    unset_power_activity -input_ports [get_ports {thermometer[*]}]
+  }
+  foreach corner $::env(CORNERS) {
+    set report [open $power_path a]
+    puts $report "== $state $corner"
+    close $report
+    report_power -scene $corner -digits 6 >> $power_path
+  }
+}

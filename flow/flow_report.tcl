@@ -71,6 +71,52 @@ proc gunsol::flow::route_violations {text} {
     return $count
 }
 
+# Total power in watts of one section of the power report ("== STATE CORNER", then the "Total" line)
+proc gunsol::flow::total_power {text state corner} {
+    set inside 0
+    set found 0
+    set totals {}
+    foreach line [split $text \n] {
+        if {[string match "== *" $line]} {
+            set inside [expr {$line eq "== $state $corner"}]
+            incr found $inside
+            continue
+        }
+        if {$inside && [lindex $line 0] eq "Total" && [llength $line] == 6} {
+            lappend totals [lindex $line 4]
+        }
+    }
+    if {$found != 1} {
+        error "the power report has $found sections for $state at $corner"
+    }
+    if {[llength $totals] != 1} {
+        error "the power report has [llength $totals] totals for $state at $corner"
+    }
+    set total [lindex $totals 0]
+    if {![string is double -strict $total] || !($total > 0)} {
+        error "the power report gives a total of $total for $state at $corner"
+    }
+    return $total
+}
+
+# Largest distance in um of a T pin in the routed DEF from its place on the bottom edge, above
+# comparator k of the array (7.0 + 11.6 k um from the left edge)
+proc gunsol::flow::t_pin_error {text} {
+    if {![regexp {UNITS DISTANCE MICRONS (\d+)} $text -> units]} {
+        error "the DEF gives no distance units"
+    }
+    set worst 0.0
+    for {set k 1} {$k <= 15} {incr k} {
+        set name [string map {[ \\[ ] \\]} "thermometer\[$k\]"]
+        if {![regexp "\n\\s*- $name \[^;\]*\\+ (?:FIXED|PLACED) \\( (-?\\d+) (-?\\d+) \\)" $text -> x y]} {
+            error "the DEF places no pin thermometer\[$k\]"
+        }
+        set distance [expr {hypot($x / double($units) - (7.0 + 11.6 * $k), $y / double($units))}]
+        set worst [expr {max($worst, $distance)}]
+    }
+    return $worst
+}
+
 # name value pairs from the reports of one run under WORK
 proc gunsol::flow::figures {work} {
     set design sky130hd/gunsol_encoder/base
@@ -81,6 +127,15 @@ proc gunsol::flow::figures {work} {
             lappend figures ${check}_slack_${corner}_ns [worst_slack $slack $check $corner]
         }
     }
+    set power [read_text [file join $work reports $design 6_power.rpt]]
+    foreach state {asleep awake} {
+        foreach corner {slow fast} {
+            lappend figures power_${state}_${corner}_uw \
+                [format %.2f [expr {[total_power $power $state $corner] * 1e6}]]
+        }
+    }
+    set def [read_text [file join $work results $design 6_final.def]]
+    lappend figures t_pin_error_um [format %.3f [t_pin_error $def]]
     set route [read_text [file join $work logs $design 5_2_route.json]]
     lappend figures route_violations [route_violations $route]
     return $figures

@@ -82,6 +82,91 @@ test route-not-a-count {a metric that is no count fails} -body {
     gunsol::flow::route_violations {{"detailedroute__route__drc_errors": "N/A", "detailedroute__antenna__violating__nets": 0}}
 } -returnCodes error -match glob -result {*reads N/A}
 
+# Power report as the flow writes it, one section a state and corner with its Total line
+proc power_section {header total} {
+    set text "== $header\n"
+    append text "Group                    Internal    Switching      Leakage        Total\n"
+    append text "                            Power        Power        Power        Power (Watts)\n"
+    append text "------------------------------------------------------------------------\n"
+    append text "Sequential           1.257056e-05 0.000000e+00 6.747256e-11 1.257063e-05   4.3%\n"
+    append text "------------------------------------------------------------------------\n"
+    append text "Total                2.511055e-04 3.863301e-05 2.702726e-10 $total 100.0%\n"
+    append text "                            86.7%        13.3%         0.0%\n"
+    return $text
+}
+
+set power [join [list [power_section "asleep slow" 2.897388e-05] [power_section "asleep fast" 4.322068e-05] \
+    [power_section "awake slow" 8.647614e-04] [power_section "awake fast" 1.295694e-03]] ""]
+
+test power-states {each state and corner is read from its own section} {
+    list [gunsol::flow::total_power $power asleep slow] [gunsol::flow::total_power $power asleep fast] \
+        [gunsol::flow::total_power $power awake slow] [gunsol::flow::total_power $power awake fast]
+} {2.897388e-05 4.322068e-05 8.647614e-04 1.295694e-03}
+
+test power-missing {a state that the report lacks fails} -body {
+    gunsol::flow::total_power [power_section "awake slow" 1e-4] asleep slow
+} -returnCodes error -result {the power report has 0 sections for asleep at slow}
+
+test power-no-total {a section without its Total line fails} -body {
+    gunsol::flow::total_power "== asleep slow\nGroup Internal\n" asleep slow
+} -returnCodes error -result {the power report has 0 totals for asleep at slow}
+
+test power-garbled {a total that is no number fails} -body {
+    gunsol::flow::total_power [power_section "asleep slow" nan] asleep slow
+} -returnCodes error -match glob -result {*total of nan*}
+
+test power-zero {a zero total fails} -body {
+    gunsol::flow::total_power [power_section "asleep slow" 0.000000e+00] asleep slow
+} -returnCodes error -match glob -result {*total of 0.000000e+00*}
+
+# PINS section of a DEF with T1 to T15 at the given places in um, T15 first as the flow writes them
+proc pins_def {places} {
+    set text "VERSION 5.8 ;\nUNITS DISTANCE MICRONS 1000 ;\nPINS 15 ;\n"
+    foreach k {15 14 13 12 11 10 9 8 7 6 5 4 3 2 1} {
+        lassign [dict get $places $k] x y
+        append text "    - thermometer\[$k\] + NET thermometer\[$k\] + DIRECTION INPUT + USE SIGNAL\n"
+        append text "        + PORT\n        + LAYER met2 ( -70 -245 ) ( 70 245 )\n"
+        append text [format "        + FIXED ( %d %d ) N ;\n" [expr {round($x * 1000)}] [expr {round($y * 1000)}]]
+    }
+    append text "END PINS\n"
+    return $text
+}
+
+proc array_places {} {
+    set places {}
+    for {set k 1} {$k <= 15} {incr k} {
+        dict set places $k [list [expr {7.0 + 11.6 * $k}] 0]
+    }
+    return $places
+}
+
+test pins-in-place {T pins above their comparators} {
+    format %.3f [gunsol::flow::t_pin_error [pins_def [array_places]]]
+} 0.000
+
+test pins-one-off {T8 one track off on the edge, T1 half a micron up} {
+    set places [array_places]
+    dict set places 8 [list [expr {7.0 + 11.6 * 8 + 0.46}] 0]
+    dict set places 1 {18.6 0.5}
+    format %.3f [gunsol::flow::t_pin_error [pins_def $places]]
+} 0.500
+
+test pins-swapped {T1 and T2 swapped read one pitch off} {
+    set places [array_places]
+    dict set places 1 {30.2 0}
+    dict set places 2 {18.6 0}
+    format %.3f [gunsol::flow::t_pin_error [pins_def $places]]
+} 11.600
+
+test pins-missing {a DEF without T15 fails} -body {
+    set text [pins_def [array_places]]
+    gunsol::flow::t_pin_error [string map {"- thermometer\[15\] +" "- other +"} $text]
+} -returnCodes error -result {the DEF places no pin thermometer[15]}
+
+test pins-no-units {a DEF without its units fails} -body {
+    gunsol::flow::t_pin_error [string map {"UNITS DISTANCE MICRONS 1000 ;" ""} [pins_def [array_places]]]
+} -returnCodes error -result {the DEF gives no distance units}
+
 test missing-report {a run without its reports fails} -body {
     gunsol::flow::figures [makeDirectory empty_flow]
 } -returnCodes error -match glob -result {report * is missing}
