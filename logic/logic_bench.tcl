@@ -23,7 +23,12 @@ gunsol::logic::write_parameters $parameters 400e6
 
 set program [file join $out logic_tb.vvp]
 set sources [lmap name {benches/logic_tb.sv rtl/gunsol_model.sv rtl/gunsol_encoder.sv} {file join $root $name}]
-if {[catch {exec iverilog -g2012 -o $program {*}$sources 2>@1} message]} {
+if {![info exists ::env(PDK_ROOT)]} {
+    stop "PDK_ROOT is not set"
+}
+set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+lappend sources [file join $kit primitives.v] [file join $kit sky130_fd_sc_hd.v]
+if {[catch {exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $program {*}$sources 2>@1} message]} {
     stop "iverilog failed: $message"
 }
 set status [catch {exec vvp -n $program +gunsol_params=$parameters +record_dir=$out 2>@1} output]
@@ -56,10 +61,19 @@ set misses {}
 set frame_checks 0
 if {[catch {
     # ramp, a frame every 3.125 mV
-    set trips [gunsol::tester::trip_points {*}$ramp]
+    set ramp_figures [gunsol::tester::ramp_figures {*}$ramp]
+    set trips [dict get $ramp_figures trips]
     lappend misses {*}[gunsol::logic::trip_misses $trips]
+    set bubbles [dict get $ramp_figures bubble_frames]
+    if {$bubbles > 0} {
+        lappend misses "ramp frames: $bubbles frames with a bubble on an ideal converter"
+    }
+    set out_of_order [dict get $ramp_figures out_of_order]
+    if {[llength $out_of_order] > 0} {
+        lappend misses "ramp frames: comparators $out_of_order out of order on an ideal converter"
+    }
     lappend misses {*}[gunsol::logic::linearity_misses [gunsol::tester::linearity $trips]]
-    incr frame_checks 17
+    incr frame_checks 19
 } message]} {
     lappend misses "ramp frames: $message"
     incr frame_checks
