@@ -27,16 +27,18 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@test -s $@
 
-# A Tcl error leaves no GDS behind. LVS compares the array with the comparator's netlist, so
-# that comes along. The GDS is remade only when the script changes, so that a run reading it is
-# never left without it by another make.
-layout: build/layout/gunsol_comparator_array.gds build/xschem/gunsol_comparator.spice
+# A Tcl error leaves no GDS behind. LVS compares each drawn block with the schematics below it,
+# so those netlists come along. A GDS is remade only when its script changes, so that a run
+# reading it is never left without it by another make.
+layout: build/layout/gunsol_comparator_array.gds build/xschem/gunsol_comparator.spice \
+	build/layout/gunsol_frontend.gds build/xschem/gunsol_ladder.spice \
+	build/xschem/gunsol_preamp.spice build/xschem/gunsol_interp.spice
 
-build/layout/gunsol_comparator_array.gds: layout/gunsol_comparator_array.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
-	@test -s $@ || { grep -i error $(@D)/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
+	@test -s $@ || { grep -i error $(@D)/$*.log; exit 1; }
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/gunsol_comparator_array.gds doc/comparator_array.png
