@@ -28,50 +28,4 @@ xinterp op0 op1 CP2 CP4 CP6 CP8 CP10 CP12 CP14 op9 op10
 + mp0 CP1 CP3 CP5 CP7 CP9 CP11 CP13 CP15 mp9
 + mn0 CN1 CN3 CN5 CN7 CN9 CN11 CN13 CN15 mn9 VSSA gunsol_interp
 
-* wire load estimates
-* INP, INN and NBIAS run along the whole preamplifier row, the taps and outputs cross it.
-cinp INP VSSA 20f
-cinn INN VSSA 20f
-cnbias NBIAS VSSA 20f
-cr0 r0 VSSA 5f
-cr1 r1 VSSA 5f
-cr2 r2 VSSA 5f
-cr3 r3 VSSA 5f
-cr4 r4 VSSA 5f
-cr5 r5 VSSA 5f
-cr6 r6 VSSA 5f
-cr7 r7 VSSA 5f
-cr8 r8 VSSA 5f
-cr9 r9 VSSA 5f
-cr10 r10 VSSA 5f
-ccp1 CP1 VSSA 5f
-ccp2 CP2 VSSA 5f
-ccp3 CP3 VSSA 5f
-ccp4 CP4 VSSA 5f
-ccp5 CP5 VSSA 5f
-ccp6 CP6 VSSA 5f
-ccp7 CP7 VSSA 5f
-ccp8 CP8 VSSA 5f
-ccp9 CP9 VSSA 5f
-ccp10 CP10 VSSA 5f
-ccp11 CP11 VSSA 5f
-ccp12 CP12 VSSA 5f
-ccp13 CP13 VSSA 5f
-ccp14 CP14 VSSA 5f
-ccp15 CP15 VSSA 5f
-ccn1 CN1 VSSA 5f
-ccn2 CN2 VSSA 5f
-ccn3 CN3 VSSA 5f
-ccn4 CN4 VSSA 5f
-ccn5 CN5 VSSA 5f
-ccn6 CN6 VSSA 5f
-ccn7 CN7 VSSA 5f
-ccn8 CN8 VSSA 5f
-ccn9 CN9 VSSA 5f
-ccn10 CN10 VSSA 5f
-ccn11 CN11 VSSA 5f
-ccn12 CN12 VSSA 5f
-ccn13 CN13 VSSA 5f
-ccn14 CN14 VSSA 5f
-ccn15 CN15 VSSA 5f
 .ends gunsol_frontend
