@@ -1,5 +1,4 @@
 * Bias start-up: PD release, a short sleep, then 10 us and 1 ms VDDA ramps with PD held low
-.include $ROOT/spice/gunsol_frontend.spice
 
 .param trel = 20n
 .param pdon = 1

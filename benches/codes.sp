@@ -1,5 +1,4 @@
 * Gunsol codes: five conversions at each of the 16 code centres
-.include $ROOT/spice/gunsol_frontend.spice
 .include $ROOT/spice/gunsol_core.spice
 .include $ROOT/spice/gunsol_adc.spice
 .include $ROOT/benches/converter_stimulus.spice

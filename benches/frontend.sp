@@ -1,7 +1,6 @@
 Gunsol frontend: thresholds, gain, bandwidth, tail headroom, ladder span, power-down current
 
 .param vcm=1.10
-.include $ROOT/spice/gunsol_frontend.spice
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -38,6 +37,12 @@ xfe inp inn refp refn pda nbias
 + cp1 cp2 cp3 cp4 cp5 cp6 cp7 cp8 cp9 cp10 cp11 cp12 cp13 cp14 cp15
 + cn1 cn2 cn3 cn4 cn5 cn6 cn7 cn8 cn9 cn10 cn11 cn12 cn13 cn14 cn15
 + vdda 0 gunsol_frontend
+
+* replica of one tail, apart from the circuit, for the headroom's Vdsat
+vrep_gate rep_gate 0 0
+vrep_drain rep_drain 0 0
+xrep rep_drain rep_gate 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
 * comparators in reset, CLKC held low
 rclkc clkc 0 50
@@ -76,33 +81,6 @@ let nbias_mv = 1000 * v(nbias)
 let bias_ua = 1e6 * i(vidd_bias)
 print out_cm_v nbias_mv bias_ua
 
-* NBIAS load of the 22 tail gates
-let gates = vector(22)
-let gates[0] = @m.xfe.xpre0.xm5.msky130_fd_pr__nfet_01v8[cgg]
-let gates[1] = @m.xfe.xpre0.xm6.msky130_fd_pr__nfet_01v8[cgg]
-let gates[2] = @m.xfe.xpre1.xm5.msky130_fd_pr__nfet_01v8[cgg]
-let gates[3] = @m.xfe.xpre1.xm6.msky130_fd_pr__nfet_01v8[cgg]
-let gates[4] = @m.xfe.xpre2.xm5.msky130_fd_pr__nfet_01v8[cgg]
-let gates[5] = @m.xfe.xpre2.xm6.msky130_fd_pr__nfet_01v8[cgg]
-let gates[6] = @m.xfe.xpre3.xm5.msky130_fd_pr__nfet_01v8[cgg]
-let gates[7] = @m.xfe.xpre3.xm6.msky130_fd_pr__nfet_01v8[cgg]
-let gates[8] = @m.xfe.xpre4.xm5.msky130_fd_pr__nfet_01v8[cgg]
-let gates[9] = @m.xfe.xpre4.xm6.msky130_fd_pr__nfet_01v8[cgg]
-let gates[10] = @m.xfe.xpre5.xm5.msky130_fd_pr__nfet_01v8[cgg]
-let gates[11] = @m.xfe.xpre5.xm6.msky130_fd_pr__nfet_01v8[cgg]
-let gates[12] = @m.xfe.xpre6.xm5.msky130_fd_pr__nfet_01v8[cgg]
-let gates[13] = @m.xfe.xpre6.xm6.msky130_fd_pr__nfet_01v8[cgg]
-let gates[14] = @m.xfe.xpre7.xm5.msky130_fd_pr__nfet_01v8[cgg]
-let gates[15] = @m.xfe.xpre7.xm6.msky130_fd_pr__nfet_01v8[cgg]
-let gates[16] = @m.xfe.xpre8.xm5.msky130_fd_pr__nfet_01v8[cgg]
-let gates[17] = @m.xfe.xpre8.xm6.msky130_fd_pr__nfet_01v8[cgg]
-let gates[18] = @m.xfe.xpre9.xm5.msky130_fd_pr__nfet_01v8[cgg]
-let gates[19] = @m.xfe.xpre9.xm6.msky130_fd_pr__nfet_01v8[cgg]
-let gates[20] = @m.xfe.xpre10.xm5.msky130_fd_pr__nfet_01v8[cgg]
-let gates[21] = @m.xfe.xpre10.xm6.msky130_fd_pr__nfet_01v8[cgg]
-let nbias_load_ff = 22e15 * mean(gates)
-print nbias_load_ff
-
 ac dec 40 1e6 1e10
 let gdb = db(v(cp8) - v(cn8))
 meas ac gain_db find gdb at=1e6
@@ -111,36 +89,44 @@ meas ac bw when gdb=$&g3 fall=1 > /dev/null
 let bw_mhz = bw / 1e6
 print bw_mhz
 
-* tail headroom at both ends of the full scale
-save v(xfe.r10) v(xfe.r0) v(refp_src) v(refn_src) v(cp2) v(cn2)
+* tail headroom at both ends of the full scale. The extracted frontend has no device names to
+* probe, so Vdsat comes from the replica tail, set to NBIAS and to the lowest tail voltage.
+save v(xfe.r10) v(xfe.r0) v(refp_src) v(refn_src) v(cp2) v(cn2) v(nbias)
++ v(xfe.xpre0.taila) v(xfe.xpre0.tailb) v(xfe.xpre1.taila) v(xfe.xpre1.tailb) v(xfe.xpre2.taila) v(xfe.xpre2.tailb) v(xfe.xpre3.taila) v(xfe.xpre3.tailb) v(xfe.xpre4.taila) v(xfe.xpre4.tailb) v(xfe.xpre5.taila) v(xfe.xpre5.tailb) v(xfe.xpre6.taila) v(xfe.xpre6.tailb) v(xfe.xpre7.taila) v(xfe.xpre7.tailb) v(xfe.xpre8.taila) v(xfe.xpre8.tailb) v(xfe.xpre9.taila) v(xfe.xpre9.tailb) v(xfe.xpre10.taila) v(xfe.xpre10.tailb)
 set headroom = 1
 foreach end -0.4 0.4
   alter vdiff dc = $end
   op
-  let margin = vector(22)
-  let margin[0] = @m.xfe.xpre0.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre0.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[1] = @m.xfe.xpre0.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre0.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[2] = @m.xfe.xpre1.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre1.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[3] = @m.xfe.xpre1.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre1.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[4] = @m.xfe.xpre2.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre2.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[5] = @m.xfe.xpre2.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre2.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[6] = @m.xfe.xpre3.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre3.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[7] = @m.xfe.xpre3.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre3.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[8] = @m.xfe.xpre4.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre4.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[9] = @m.xfe.xpre4.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre4.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[10] = @m.xfe.xpre5.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre5.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[11] = @m.xfe.xpre5.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre5.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[12] = @m.xfe.xpre6.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre6.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[13] = @m.xfe.xpre6.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre6.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[14] = @m.xfe.xpre7.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre7.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[15] = @m.xfe.xpre7.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre7.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[16] = @m.xfe.xpre8.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre8.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[17] = @m.xfe.xpre8.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre8.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[18] = @m.xfe.xpre9.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre9.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[19] = @m.xfe.xpre9.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre9.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[20] = @m.xfe.xpre10.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre10.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[21] = @m.xfe.xpre10.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xpre10.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-  let lowest = vecmin(margin)
+  let tails = vector(22)
+  let tails[0] = v(xfe.xpre0.taila)
+  let tails[1] = v(xfe.xpre0.tailb)
+  let tails[2] = v(xfe.xpre1.taila)
+  let tails[3] = v(xfe.xpre1.tailb)
+  let tails[4] = v(xfe.xpre2.taila)
+  let tails[5] = v(xfe.xpre2.tailb)
+  let tails[6] = v(xfe.xpre3.taila)
+  let tails[7] = v(xfe.xpre3.tailb)
+  let tails[8] = v(xfe.xpre4.taila)
+  let tails[9] = v(xfe.xpre4.tailb)
+  let tails[10] = v(xfe.xpre5.taila)
+  let tails[11] = v(xfe.xpre5.tailb)
+  let tails[12] = v(xfe.xpre6.taila)
+  let tails[13] = v(xfe.xpre6.tailb)
+  let tails[14] = v(xfe.xpre7.taila)
+  let tails[15] = v(xfe.xpre7.tailb)
+  let tails[16] = v(xfe.xpre8.taila)
+  let tails[17] = v(xfe.xpre8.tailb)
+  let tails[18] = v(xfe.xpre9.taila)
+  let tails[19] = v(xfe.xpre9.tailb)
+  let tails[20] = v(xfe.xpre10.taila)
+  let tails[21] = v(xfe.xpre10.tailb)
+  let lowest_tail = vecmin(tails)
+  let gate = v(nbias)
+  set lowest_tail = $&lowest_tail
+  alter vrep_gate dc = $&gate
+  alter vrep_drain dc = $lowest_tail
+  op
+  let lowest = $lowest_tail - @m.xrep.msky130_fd_pr__nfet_01v8[vdsat]
   if lowest < $headroom
     set headroom = $&lowest
   end
@@ -155,7 +141,7 @@ print span swing_v
 
 * power-down current of VDDA and REFP, averaged over 100 ns, the array apart
 save i(vdda) i(vrefp) i(vidd_array)
-tran 0.5n 200n
+tran 0.5n 200n 0 100p
 let isupply = -(i(vdda) + i(vrefp)) - i(vidd_array)
 meas tran ipd avg isupply from=100n to=200n > /dev/null
 let idd_ua_pd = 1e6 * ipd

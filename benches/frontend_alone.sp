@@ -1,7 +1,6 @@
 Gunsol frontend alone: crossings of the 15 comparator inputs against their ideal thresholds
 
 .param vcm=1.10
-.option klu
 
 vdda vdda 0 {vdd}
 

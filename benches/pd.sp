@@ -1,5 +1,4 @@
 * Gunsol power-down: VDDA and REFP currents with PD high, CLK running and the sine applied
-.include $ROOT/spice/gunsol_frontend.spice
 .include $ROOT/spice/gunsol_core.spice
 .include $ROOT/spice/gunsol_adc.spice
 .include $ROOT/benches/converter_stimulus.spice

@@ -1,5 +1,4 @@
 * Gunsol ramp: 256 steps over the full scale, one conversion at the centre of each step
-.include $ROOT/spice/gunsol_frontend.spice
 .include $ROOT/spice/gunsol_core.spice
 .include $ROOT/spice/gunsol_adc.spice
 .include $ROOT/benches/converter_stimulus.spice

@@ -1,5 +1,4 @@
 * Gunsol sine: 96.875 MHz at 0.95 of full scale, 64 codes, and the VDDA power over 100 cycles
-.include $ROOT/spice/gunsol_frontend.spice
 .include $ROOT/spice/gunsol_core.spice
 .include $ROOT/spice/gunsol_adc.spice
 .include $ROOT/benches/converter_stimulus.spice

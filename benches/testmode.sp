@@ -1,5 +1,4 @@
 * Gunsol test mode: three frames of the raw thermometer word on TEST_SDO at the centre of code 9
-.include $ROOT/spice/gunsol_frontend.spice
 .include $ROOT/spice/gunsol_core.spice
 .include $ROOT/spice/gunsol_adc.spice
 .include $ROOT/benches/converter_stimulus.spice

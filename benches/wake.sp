@@ -1,5 +1,4 @@
 * Gunsol wake: code 5 converted, PD asserted until NBIAS is at zero, input moved to code 10, PD released
-.include $ROOT/spice/gunsol_frontend.spice
 .include $ROOT/spice/gunsol_core.spice
 .include $ROOT/spice/gunsol_adc.spice
 .include $ROOT/benches/converter_stimulus.spice
