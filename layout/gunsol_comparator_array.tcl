@@ -18,7 +18,7 @@ proc centred {layer x y w h} {
 # Every metal shape of the unit is recorded with its net, so that two nets drawn too close stop the
 # script here instead of reaching LVS as a short.
 set shapes {}
-set spacing {m1 0.14 m2 0.14 m3 0.3}
+set spacing {m1 0.14 m2 0.14 m3 0.3 m4 0.3}
 
 proc shape {layer net x1 y1 x2 y2} {
     lappend ::shapes [list $layer $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
@@ -307,6 +307,33 @@ net SH -4.7 {{M24 a 18.3} {M25 g 20.68} {M26 a 21.2}}
 net SHB 4.7 {{M23 b 18.3} {M26 g 19.6} {M28 g 19.6} {M25 b 21.2}}
 net T 0 {{M28 b 18.0} {M27 b 21.2}} $unit_top
 
+# Supply straps on metal 4, tied down to their rails in every unit. Every um of strap over a metal 3
+# spine loads that node, so the straps are kept narrow and laid where the fewest latch and first-stage
+# spines cross: VSSA below the input pair's drains, VDDD over T alone. The upper VSSA rail carries only
+# the SR latches' current and keeps its metal 2 joins at the row's ends.
+proc tie_down {net rail via3_y xs} {
+    set y [expr {([lindex $rail 0] + [lindex $rail 1]) / 2.0}]
+    foreach x $xs {
+        via1 $net $x $y
+        via2 $net $x $y
+        shape m3 $net [expr {$x - 0.25}] [expr {min($y, $via3_y) - 0.25}] [expr {$x + 0.25}] [expr {max($y, $via3_y) + 0.25}]
+        shape m4 $net [expr {$x - 0.2}] [expr {$via3_y - 0.2}] [expr {$x + 0.2}] [expr {$via3_y + 0.2}]
+        centred via3 $x $via3_y 0.32 0.32
+    }
+}
+
+set strap_vssa {0.0 1.8}
+set strap_vdda {10.15 12.15}
+set strap_vssd {19.3 20.3}
+set strap_vdd_d {21.9 22.9}
+foreach {net band} [list VSSA $strap_vssa VDDA $strap_vdda VSSD $strap_vssd VDDD $strap_vdd_d] {
+    shape m4 $net -$half_pitch [lindex $band 0] $half_pitch [lindex $band 1]
+}
+tie_down VSSA $rail_a 0.9 {-5.2 -2.4 2.4 5.2}
+tie_down VDDA $rail_b 11.15 {-2.4 0 2.4}
+tie_down VSSD $rail_vssd 19.8 {-3.0 3.0}
+tie_down VDDD $rail_d 22.4 {-2.4 2.4}
+
 check_shapes
 
 # Array: dummy, comparators 1 to 15, dummy
@@ -399,10 +426,10 @@ for {set k 1} {$k <= 15} {incr k} {
     pin T$k m3 [expr {$x - 0.15}] [expr {$unit_top - 0.3}] [expr {$x + 0.15}] $unit_top
 }
 pin CLKC m3 [expr {$root - 0.15}] $bottom [expr {$root + 0.15}] [expr {$bottom + 0.3}]
-pin VDDA m1 $left_edge [lindex $rail_b 0] [expr {$left_edge + 0.5}] [lindex $rail_b 1]
-pin VSSA m1 $left_edge [lindex $rail_a 0] [expr {$left_edge + 0.5}] [lindex $rail_a 1]
-pin VDDD m1 $left_edge [lindex $rail_d 0] [expr {$left_edge + 0.5}] [lindex $rail_d 1]
-pin VSSD m1 $left_edge [lindex $rail_vssd 0] [expr {$left_edge + 0.5}] [lindex $rail_vssd 1]
+pin VDDA m4 $left_edge [lindex $strap_vdda 0] [expr {$left_edge + 1.0}] [lindex $strap_vdda 1]
+pin VSSA m4 $left_edge [lindex $strap_vssa 0] [expr {$left_edge + 1.0}] [lindex $strap_vssa 1]
+pin VDDD m4 $left_edge [lindex $strap_vdd_d 0] [expr {$left_edge + 1.0}] [lindex $strap_vdd_d 1]
+pin VSSD m4 $left_edge [lindex $strap_vssd 0] [expr {$left_edge + 1.0}] [lindex $strap_vssd 1]
 
 # Output
 file mkdir build/layout

@@ -63,6 +63,13 @@ proc stack {net x y {across 0}} {
     via2 $net $x $y
 }
 
+# The metal 3 pad is wider than the via needs, to reach the layer's minimum area
+proc via3 {net x y} {
+    shape m3 $net [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    shape m4 $net [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    centred via3 $x $y 0.32 0.32
+}
+
 proc hline {layer net x1 x2 y w} {
     shape $layer $net $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
 }
@@ -267,6 +274,22 @@ via2 OUTP -1.6 [expr {$row_b + 2.975}]
 via2 OUTN 1.6 [expr {$row_a + 2.975}]
 via2 OUTN 1.6 [expr {$row_b + 5.225}]
 
+# Supply straps on metal 4 over the rails, tied down to them in every unit
+set strap_vssa {-0.6 3.4}
+set strap_vdda {33.0 37.0}
+shape m4 VSSA -$half [lindex $strap_vssa 0] $half [lindex $strap_vssa 1]
+shape m4 VDDA -$half [lindex $strap_vdda 0] $half [lindex $strap_vdda 1]
+foreach x {-9.5 0 9.5} {
+    set y [expr {([lindex $rail_vssa 0] + [lindex $rail_vssa 1]) / 2}]
+    stack VSSA $x $y
+    via3 VSSA $x $y
+}
+foreach x {-7.0 -3.5 3.5 7.0} {
+    set y [expr {([lindex $rail_vdda 0] + [lindex $rail_vdda 1]) / 2}]
+    stack VDDA $x $y
+    via3 VDDA $x $y
+}
+
 check_shapes
 
 # Frontend: preamplifier k centred under comparator 2k - 2 of the array
@@ -462,8 +485,8 @@ check_shapes
 pin INP m2 $left [expr {[dict get $bus_y INP] - 0.25}] [expr {$left + 0.5}] [expr {[dict get $bus_y INP] + 0.25}]
 pin INN m2 $left [expr {[dict get $bus_y INN] - 0.25}] [expr {$left + 0.5}] [expr {[dict get $bus_y INN] + 0.25}]
 pin NBIAS m2 $left [expr {[dict get $bus_y NBIAS] - 0.25}] [expr {$left + 0.5}] [expr {[dict get $bus_y NBIAS] + 0.25}]
-pin VSSA m1 $left [lindex $rail_vssa 0] [expr {$left + 0.5}] [lindex $rail_vssa 1]
-pin VDDA m1 $left [lindex $rail_vdda 0] [expr {$left + 0.5}] [lindex $rail_vdda 1]
+pin VSSA m4 $left [lindex $strap_vssa 0] [expr {$left + 1.0}] [lindex $strap_vssa 1]
+pin VDDA m4 $left [lindex $strap_vdda 0] [expr {$left + 1.0}] [lindex $strap_vdda 1]
 pin REFP m2 [expr {$first_strip - 1.2}] [expr {$switch_y - 2.16}] [expr {$first_strip - 0.7}] [expr {$switch_y - 1.84}]
 pin PDA m1 [expr {$last_strip + 0.5}] [expr {$switch_y - 0.25}] [expr {$last_strip + 0.8}] [expr {$switch_y + 0.25}]
 
