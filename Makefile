@@ -40,8 +40,11 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
 	@test -s $@ || { grep -i error $(@D)/$*.log; exit 1; }
 
+# The frontend's picture has the array abutted above it: the frontend's top edge (y = 37.0 um) on
+# the array's bottom edge (y = -5.2 um), at the same x.
 layout-png: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/gunsol_comparator_array.gds doc/comparator_array.png
+	$(PYTHON_EXE) layout/plot.py doc/comparator_array.png 1400 build/layout/gunsol_comparator_array.gds
+	$(PYTHON_EXE) layout/plot.py doc/frontend.png 1000 build/layout/gunsol_frontend.gds build/layout/gunsol_comparator_array.gds@0,42.2
 
 # Datasheet plots from one signoff run. A plot can take its runs from another folder, for example
 # make plots LINEARITY_RUN=build/mismatch/ramp, and PLOTS picks the plots to redraw.

@@ -1,14 +1,19 @@
-# Comparator array layout
+# Layout
 
-The comparator array is the one drawn block of Gunsol. `layout/gunsol_comparator_array.tcl` draws one
-comparator unit with the kit's device generators and explicit wires, places it seventeen times in a
-row (dummy, comparators 1 to 15, dummy) and adds the CLKC tree, the dummy ties, the supply straps and
-the port labels. `make layout` runs it in Magic and writes `build/layout/gunsol_comparator_array.gds`,
-and `make layout-png` redraws the picture below from that GDS.
+Two blocks of Gunsol are drawn, the comparator array and the frontend below it. Each is a short Magic
+Tcl script in `layout/` that draws one unit with the kit's device generators and explicit wires,
+places it along a row and adds the routes, supply straps and port labels at the top level.
+`make layout` runs both scripts and writes `build/layout/gunsol_comparator_array.gds` and
+`build/layout/gunsol_frontend.gds`, and `make layout-png` redraws the pictures below from them.
+
+## Comparator array
+
+`layout/gunsol_comparator_array.tcl` places the comparator unit seventeen times in a row (dummy,
+comparators 1 to 15, dummy) and adds the CLKC tree, the dummy ties and the supply straps.
 
 ![The drawn array, frontend side at the bottom](comparator_array.png)
 
-## Floorplan
+### Floorplan
 
 A unit is 11.6 um wide and 23.0 um tall, and the units abut at an 11.6 um pitch, so their rails run
 unbroken along the row. The CLKC tree takes a 5.2 um channel below the units, and the whole array is
@@ -43,7 +48,7 @@ bodies of the VDDD-domain NMOS (M23, M24, M28) are on VSSA in the schematic and 
 sources alone. VSSA and VSSD then stay two nets, and the encoder's ground current does not flow
 through the array's substrate taps.
 
-## Ports
+### Ports
 
 | Port | Layer | Place |
 |---|---|---|
@@ -51,12 +56,12 @@ through the array's substrate taps.
 | CN1 to CN15 | metal 3 | bottom edge, 1.6 um right of each comparator's centre |
 | CLKC | metal 3 | bottom edge, between comparators 8 and 9 |
 | T1 to T15 | metal 3 | top edge, at each comparator's centre |
-| VSSA, VDDA, VSSD, VDDD | metal 1 | their rails at the left end |
+| VSSA, VDDA, VSSD, VDDD | metal 4 | their straps at the left end (see Supply straps) |
 
 The two VSSA rails are joined by a metal 2 strap beyond each end of the row. The dummies' inputs and
 CLKC are tied to the lower VSSA rail, and their T outputs are left open.
 
-## CLKC tree
+### CLKC tree
 
 CLKC enters at one point and reaches every comparator over the same route. The tree has sixteen
 leaves at units 1 to 16 and four levels of metal 4 (0.4 um wide, at y = -1.2, -2.2, -3.2 and -4.2 um)
@@ -65,24 +70,26 @@ joined by 1 um metal 3 drops. From the root, between comparators 8 and 9, each p
 sixteenth leaf ends over the right-hand dummy without a via, so that branch has the same wire as the
 others but no gate load.
 
-## Extracted capacitances
+### Extracted capacitances
 
 From `signoff extract signoff/gunsol_array.toml gunsol_comparator_array` (capacitance only):
 
 | Net | Wiring capacitance |
 |---|---|
-| CLKC, whole array | 107 fF, of which the tree below the units is 25 fF |
-| T, each | 1.4 fF |
-| CP8, CN8 | 1.1 fF |
-| DP, DN | 3.4 fF each |
-| OUTP, OUTN | 7.6 fF, 7.4 fF |
-| Q, QB | 4.9 fF, 4.4 fF |
+| CLKC, whole array | 116 fF, of which the tree below the units is 25 fF |
+| T, each | 1.7 fF |
+| CP8, CN8 | 1.3 fF |
+| DP, DN | 3.8 fF each |
+| OUTP, OUTN | 7.9 fF, 7.7 fF |
+| Q, QB | 5.2 fF, 4.7 fF |
 
-The tree's share comes from a Magic extraction of the region below the units alone. CLKC draws
-214 fF in all on a rising edge at tt, gates included, measured by integrating the source current of
-a ramp into the extracted array, which is 12.6 fF for each comparator once the tree is taken off.
+The supply straps add 0.3 to 0.4 fF to each of these nodes and 0.5 fF to each comparator's CLKC.
+The tree's share comes from a Magic extraction of the region below the units alone. Before the
+straps, CLKC drew 214 fF in all on a rising edge at tt, gates included, measured by integrating the
+source current of a ramp into the extracted array, which is 12.6 fF for each comparator once the
+tree is taken off.
 
-## Skew between comparators
+### Skew between comparators
 
 A capacitance-only extraction keeps CLKC one node, so we work the skew out by hand with Elmore
 delays from the root. The kit gives 0.047 Ohm/sq for metal 3 and metal 4 and 3.41 Ohm a via3. Along
@@ -105,7 +112,7 @@ comparator 9 and 1.80 ps to comparator 15, a skew of 0.38 ps against the 10 ps b
 inside each unit is identical in every unit and adds nothing to the skew, and the buffer's own
 resistance is common to all paths.
 
-## Results
+### Results
 
 The array's own testbench (`benches/array_comparator.sp`) drives CLKC from a source with the edge
 that gunsol_clkgen gives at each corner, puts comparators 8 and 1 at 5 mV after an opposite decision
@@ -114,11 +121,12 @@ and the others at 25 mV, and loads every T with a sky130_fd_sc_hd__dfxtp_1. Figu
 
 | Corner | CLKC edge (20-80%) | Comparator 8 | Comparator 1 | resolve_ns |
 |---|---|---|---|---|
-| tt | 46 ps | 1.138 ns | 1.122 ns | 1.138 ns |
-| ss_cold | 64 ps | 1.776 ns | 1.746 ns | 1.776 ns |
-| ff_hot | 42 ps | 0.878 ns | 0.869 ns | 0.878 ns |
+| tt | 46 ps | 1.180 ns | 1.163 ns | 1.180 ns |
+| ss_cold | 64 ps | 1.840 ns | 1.809 ns | 1.840 ns |
+| ff_hot | 42 ps | 0.910 ns | 0.901 ns | 0.910 ns |
 
-The converter's comparator bench, with gunsol_clkgen (schematic) driving the extracted array, from
+Without the supply straps the same bench gave 1.138, 1.776 and 0.878 ns. The converter's comparator
+bench, with gunsol_clkgen (schematic) driving the extracted array before the straps, from
 `signoff sim signoff/gunsol.toml comparator --corner CORNER`:
 
 | Corner | resolve_ns | t_late_ns | t_early_ns | clk_to_clkc_ps | clkc_edge_ps |
@@ -135,3 +143,168 @@ Most of the difference is the 3.4 fF on DP and DN and the 7.5 fF on the latch ou
 
 The planted fault `tests/faults/array_clkc_leaf_missing.patch` stops the tree's leaf loop one short,
 so comparator 15 is never clocked, and LVS catches it.
+
+## Frontend
+
+`layout/gunsol_frontend.tcl` draws gunsol_frontend as one cell. One preamplifier unit is placed eleven
+times at 23.2 um, twice the comparator pitch, and the ladder, its taps, the interpolation network and
+the output runs are drawn at the top level. The cell is 255.2 um by 66.3 um (16924 um2).
+
+![The drawn frontend with the array abutted above it](frontend.png)
+
+### Floorplan
+
+Preamplifier k is centred at x = 23.2 (k - 1) um. The frontend and the array share their x origin,
+and the frontend's top edge (y = 37.0 um) abuts the array's bottom edge (y = -5.2 um in the array's
+own coordinates), so the array's origin sits at (0, 42.2) um in the frontend's. Preamplifier k's
+outputs then sit under comparator 2k - 2 and each interpolation midpoint under an odd comparator.
+Preamplifiers 1 and 9 lie under the array's end dummies, and 0 and 10 beyond them.
+
+From the bottom edge upwards:
+
+| y (um) | Contents |
+|---|---|
+| -29.25 to -16.3 | ladder switch, 48 fingers of W=10 L=0.15, in its own n-well |
+| -21.4 to -18.6 | ladder row |
+| -15.0 to -1.0 | tap channel, metal 2 tracks and metal 3 jogs |
+| 0.25 to 2.25 | NBIAS, INP and INN buses on metal 2, 0.5 um wide, along the whole row |
+| 2.7 to 3.2 | VSSA rail, tapped |
+| 3.6 to 5.6 | tails M5 and M6 |
+| 7.2 to 13.2 | input pair A (M1, M2) |
+| 14.7 to 20.7 | input pair B (M3, M4) |
+| 21.3, 22.0 | interpolation tracks on metal 2, P side and N side |
+| 22.6 to 35.1 | resistor row: loads, their dummies and the interpolation resistors, all upright |
+| 35.6 to 36.4 | VDDA rail |
+
+### Matching
+
+Each input pair is one row of 18 fingers (W=6, L=0.5) at a 0.79 um pitch: a dummy finger, eight
+groups of two fingers in the order ABBAABBA, and a dummy finger. The two fingers of a group share
+their drain, the odd strips are the tail, and the row is its own common centroid about the unit's
+centre line. Row A holds M1 (INP) at the A places and M2 (RP) at the B places, row B holds M4 (INN)
+at the A places and M3 (RN) at the B places, and both rows are centred on the same line. OUTP thus
+collects the drains of the B places of row A and the A places of row B, and OUTN the others. A dummy
+finger has its gate and both diffusions on the tail, and LVS drops it.
+
+The two loads stand side by side at -1.6 and +1.6 um between dummy resistors at -4.8 and +4.8 um,
+which are shorted onto VDDA by metal 1 along their bodies. The tails M5 and M6 are two 2 um fingers
+each, at -3.2 and +3.2 um.
+
+The ladder is one row of thirteen identical res_high_po_2p85 segments (L=3.12) laid end to end at a
+7.8 um pitch, the outer two being dummies shorted onto r0 and r10. Tap r5 lies at x = 92.8 um, under
+the centre of preamplifier 5. Tap k feeds RP of preamplifier k (entry at -6.3 um from its centre) and
+RN of preamplifier 10 - k (entry at +6.3 um), and those two entries are symmetric about x = 92.8 um.
+Each tap therefore runs on its own metal 2 line to x = 92.8 um, jogs up on metal 3 to its own track
+and splits there, so both branches are exactly as long. For example, r3 leaves its joint at
+x = 69.4 um, and its track runs 52.7 um each way from the jog to preamplifier 3's RP at x = 40.1 um
+and preamplifier 7's RN at x = 145.5 um. The ladder switch sits right of the ladder with its n-well
+and n-tap on REFP.
+
+The interpolation resistors stand in the resistor row, the P pair of midpoint j at +9.15 and
++10.85 um from preamplifier j's centre and the N pair 3.2 um further right. Their lower heads reach
+the P or N track, and their upper heads are joined and carried up on metal 3 to the array.
+
+### Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| CP2k-2, CN2k-2 (k = 2 to 8) | metal 3 | top edge, x = 23.2 (k - 1) -+ 1.6 um |
+| CP2j-1, CN2j-1 (j = 1 to 8) | metal 3 | top edge, x = 23.2 (j - 1) + 10.0 and + 13.2 um |
+| INP, INN, NBIAS | metal 2 | left edge, on their buses |
+| VDDA, VSSA | metal 4 | left edge, on their straps |
+| REFN | metal 1 | ladder joint at x = 53.8 um |
+| REFP | metal 2 | left end of the switch's source bus, x = 140.3 um |
+| PDA | metal 1 | right end of the switch's gate bars, x = 165.2 um |
+
+Every output thus lies exactly at the x of the array input it drives (11.6 k -+ 1.6 um for comparator
+k), and the two blocks join with straight metal 3 runs.
+
+### Results
+
+`signoff run signoff/gunsol_frontend.toml` finds the frontend DRC clean, matches it in LVS
+(140 devices and 38 ports) and runs the row frontend_alone_thresholds on the extracted frontend:
+the largest error of the fifteen crossings against -0.35 + 0.05 (k - 1) V in a DC sweep. The bench
+(`benches/frontend_alone.sp`) feeds the reference through 10 Ohm with 10 pF and the inputs through
+100 Ohm, holds PDA low and sets NBIAS with 37.5 uA into a diode of the size of gunsol_bias's NBIAS
+device (nfet_01v8, W=2, L=0.5).
+
+| Corner | thr_error_mv (limit 10) |
+|---|---|
+| tt | 5.52 |
+| ss_cold | 5.16 |
+| ff_hot | 6.12 |
+
+The planted fault `tests/faults/frontend_taps_swapped.patch` exchanges r3 and r7 in the ladder's
+node list, so preamplifiers 3 and 7 take their references from each other's taps, and LVS catches it.
+
+The converter's benches simulate the extracted frontend, which is a listed cell of
+`signoff/gunsol.toml`. At tt (`signoff sim signoff/gunsol.toml BENCH --corner tt -j 1`), against
+the schematic frontend with its hand wire estimates:
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| codes.code_errors | 0 | 0 |
+| codes.span | 0.99368 | 0.99387 |
+| frontend.thr_error_mv | 5.60 | 5.53 |
+| frontend.gain_db | 9.03 | 9.12 |
+| frontend.bw_mhz | 628 | 492 |
+| frontend.headroom_mv (VCM 1.10 V) | 86.4 | 90.9 |
+| frontend.idd_ua_pd | 0.40 | 0.50 |
+
+The bandwidth falls by a fifth, because each preamplifier output now carries its drain buses, its
+spine, the interpolation tracks and the run to the array. The extracted frontend also simulates each
+finger as its own device, 585 devices in all against 140 in the schematic, and the CPU time of the
+codes bench at tt went from 189 s to 396 s and that of the frontend bench (both of its runs) from
+194 s to 481 s. The frontend bench's power-down transient now keeps the 100 ps maximum step, which
+is part of the latter.
+
+The headroom figure no longer reads each tail's Vdsat, because the extracted netlist has no device
+names to probe. The bench takes the lowest of the 22 tail voltages and subtracts the Vdsat of a
+replica tail outside the circuit, biased at NBIAS and at that voltage.
+
+## Supply straps
+
+Both blocks carry their supplies along the row on metal 4 straps over the rails, with the pins at
+the left end of each strap. Every unit ties each strap down to its metal 1 rail through stacks of
+via1, via2 and via3. We size the straps so that the drop from the pin to the far unit stays under
+5 mV at ff_hot, worked by hand from the kit's sheet resistances:
+
+| Layer or cut | Resistance |
+|---|---|
+| metal 1 | 0.125 Ohm/sq |
+| metal 4 | 0.047 Ohm/sq |
+| via1, via2, via3 | 4.5, 3.41 and 3.41 Ohm a cut, so 11.32 Ohm a stack |
+
+The currents at ff_hot are taken as follows. The frontend draws 1.65 mA in its 22 tails plus
+0.1 mA for the ladder, 1.75 mA in all, spread evenly over its eleven units. The whole converter's
+VDDA power in the sine bench is about 6.4 mW at 1.98 V, or 3.23 mA, so the array is given the
+remaining 1.48 mA (which still counts the bias's own current), spread evenly over its fifteen
+comparators. VDDD of the array is worked from the T loads: fifteen comparators, each switching about
+20 fF at 1.98 V every 5 ns cycle, give about 0.12 mA.
+
+With n equal loads at a pitch p, the first one a distance a from the pin, the drop to the far load
+is r I (a + p (n - 1) / 2), where r is the strap's resistance per um. That is r I times 127.6 um
+for the frontend (a = 11.6 um, p = 23.2 um, n = 11) and r I times 98.6 um for the array up to
+comparator 15 (a = 17.4 um, p = 11.6 um, n = 15).
+
+| Block | Net | Strap | Length | Current | Strap drop | Stacks a unit | Stack drop | Total |
+|---|---|---|---|---|---|---|---|---|
+| frontend | VDDA | 4.0 um, y 33.0 to 37.0 | 255.2 um | 1.75 mA | 2.62 mV | 4 | 0.45 mV | 3.1 mV |
+| frontend | VSSA | 4.0 um, y -0.6 to 3.4 | 255.2 um | 1.75 mA | 2.62 mV | 3 | 0.60 mV | 3.2 mV |
+| array | VDDA | 2.0 um, y 10.15 to 12.15 | 197.2 um | 1.48 mA | 3.43 mV | 3 | 0.37 mV | 3.8 mV |
+| array | VSSA | 1.8 um, y 0.0 to 1.8 | 197.2 um | 1.48 mA | 3.81 mV | 4 | 0.28 mV | 4.1 mV |
+| array | VDDD | 1.0 um, y 21.9 to 22.9 | 197.2 um | 0.12 mA | 0.56 mV | 2 | 0.04 mV | 0.6 mV |
+| array | VSSD | 1.0 um, y 19.3 to 20.3 | 197.2 um | 0.12 mA | 0.56 mV | 2 | 0.04 mV | 0.6 mV |
+
+The metal 1 between a stack and the devices it feeds is under 4 um long in every unit and adds less
+than 0.1 mV.
+
+The array's straps are narrower than the frontend's because every um of metal 4 over a metal 3 spine
+loads that node. With 4 um straps over all five rails, DP, OUTP and Q each gained 0.7 to 1.0 fF and
+resolve_ns at ss_cold rose from 1.776 to 1.910 ns. The straps are therefore as narrow as the 5 mV
+budget allows and are laid where the fewest latch spines cross: VSSA below the input pair's drains
+(its stacks run down from the rail on metal 3 to y = 0.9 um), VDDA over the rail, where only OUTP
+and OUTN cross, VSSD above the latch spines (stacks up to y = 19.8 um) and VDDD over T alone. The
+upper VSSA rail carries only the SR latches' current, about 2 uA a comparator, and keeps no strap.
+Fed from the metal 2 joins at both ends, its metal 1 (49 Ohm over the row) drops about 0.2 mV in
+the middle.
