@@ -305,7 +305,6 @@ for {set k 0} {$k <= 10} {incr k} {
 }
 load gunsol_frontend
 set left [expr {[centre 0] - $half}]
-set right [expr {[centre 10] + $half}]
 
 # Interpolation: two resistors on each side between neighbouring outputs, upright beside the loads.
 # The P pair sits at +9.15 and +10.85 um from preamplifier j's centre, the N pair 3.2 um further right.
@@ -322,6 +321,7 @@ proc midpoint_net {side j} {
     if {$j >= 1 && $j <= 8} { return [string toupper c$side][expr {2 * $j - 1}] }
     return m$side$j
 }
+
 for {set j 0} {$j < 10} {incr j} {
     set c [centre $j]
     foreach {side first second track} [list p 9.15 10.85 $track_p n 12.35 14.05 $track_n] {
@@ -376,7 +376,7 @@ for {set j 1} {$j <= 8} {incr j} {
 }
 
 # Ladder: eleven segments end to end along x, a dummy at each end, r5 under preamplifier 5.
-# Node m is the joint between segments m - 1 and m; nodes 0 and 11 are the free ends.
+# Node m is the joint between segments m - 1 and m, and nodes 0 and 11 are the free ends.
 set ladder_y -20.0
 set segment 7.8
 set middle [centre 5]
@@ -406,9 +406,9 @@ set tap_x [dict create r0 [expr {[node_x 0] + 1.34}] r10 [expr {[node_x 11] - 1.
 for {set m 2} {$m <= 10} {incr m} { dict set tap_x [lindex $ladder_nodes $m] [node_x $m] }
 pin REFN m1 [expr {[node_x 1] - 0.5}] [expr {$ladder_y - 0.5}] [expr {[node_x 1] + 0.5}] [expr {$ladder_y + 0.5}]
 
-# Taps: tap k drives RP of preamplifier k and RN of preamplifier 10 - k. Each tap runs on metal 2 to
-# the centre line under preamplifier 5, where a metal 3 jog lifts it onto its own track between the
-# two inputs; both inputs then lie exactly as far from the jog.
+# Taps: tap k drives RP of preamplifier k and RN of preamplifier 10 - k, whose inputs lie symmetric
+# about the centre of preamplifier 5. Each tap runs on metal 2 to that centre line, where a metal 3
+# jog lifts it onto its own track between the two inputs, so both branches are equally long.
 set rp_x -6.3
 set rn_x 6.3
 set channel -15.0
