@@ -52,13 +52,15 @@ xarray cp1 cp2 cp3 cp4 cp5 cp6 cp7 cp8 cp9 cp10 cp11 cp12 cp13 cp14 cp15
 + vdda_array 0 vddd 0 gunsol_comparator_array
 
 .control
-* thresholds from a DC sweep of the differential input
+* thresholds from a DC sweep of the differential input. A crossing that is not found leaves the
+* 1 V placeholder, which fails the row.
 save v(cp1) v(cn1) v(cp2) v(cn2) v(cp3) v(cn3) v(cp4) v(cn4) v(cp5) v(cn5) v(cp6) v(cn6) v(cp7) v(cn7) v(cp8) v(cn8) v(cp9) v(cn9) v(cp10) v(cn10) v(cp11) v(cn11) v(cp12) v(cn12) v(cp13) v(cn13) v(cp14) v(cn14) v(cp15) v(cn15)
 dc vdiff -0.45 0.45 5m
 let worst = 0
 let k = 1
 dowhile k <= 15
   set kk = $&k
+  let crossing = 1
   meas dc crossing when v(cp$kk)=v(cn$kk) > /dev/null
   let err = abs(crossing + 0.35 - 0.05 * (k - 1))
   if err > worst

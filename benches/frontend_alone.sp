@@ -38,7 +38,7 @@ xfe inp inn refp refn pda nbias
 save v(cp1) v(cn1) v(cp2) v(cn2) v(cp3) v(cn3) v(cp4) v(cn4) v(cp5) v(cn5) v(cp6) v(cn6) v(cp7) v(cn7) v(cp8) v(cn8) v(cp9) v(cn9) v(cp10) v(cn10) v(cp11) v(cn11) v(cp12) v(cn12) v(cp13) v(cn13) v(cp14) v(cn14) v(cp15) v(cn15) v(nbias)
 dc vdiff -0.45 0.45 5m
 
-* a crossing that is not found leaves the 1 V placeholder and fails the row
+* A crossing that is not found leaves the 1 V placeholder, which fails the row.
 let worst = 0
 let k = 1
 dowhile k <= 15

@@ -196,7 +196,7 @@ the centre of preamplifier 5. Tap k feeds RP of preamplifier k (entry at -6.3 um
 RN of preamplifier 10 - k (entry at +6.3 um), and those two entries are symmetric about x = 92.8 um.
 Each tap therefore runs on its own metal 2 line to x = 92.8 um, jogs up on metal 3 to its own track
 and splits there, so both branches are exactly as long. For example, r3 leaves its joint at
-x = 69.4 um, and its track runs 52.7 um each way from the jog to preamplifier 3's RP at x = 40.1 um
+x = 77.2 um, and its track runs 52.7 um each way from the jog to preamplifier 3's RP at x = 40.1 um
 and preamplifier 7's RN at x = 145.5 um. The ladder switch sits right of the ladder with its n-well
 and n-tap on REFP.
 
