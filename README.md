@@ -23,7 +23,8 @@ SystemVerilog encoder turns the thermometer word into a binary code three CLK cy
 sample. The wake is fast because the bias has a start-up circuit that acts whenever the loop carries
 no current, plus a 150 uA kick at PD release into an NBIAS node loaded by only 0.25 pF of tail gates.
 The fifteen comparators are drawn in Magic as one array with an end dummy on each side and a
-balanced CLKC tree, and every bench simulates its extracted layout.
+balanced CLKC tree, and the frontend as one row of eleven preamplifiers over the ladder at twice the
+comparator pitch. Every bench simulates their extracted layouts.
 
 ## Results
 
@@ -102,14 +103,15 @@ from its run folders, and `tclsh doc/datasheet_rows.tcl "RUN"` refills the datas
 its values. A tester reads a test-mode ramp with `tclsh post/tester.tcl RECORD`.
 
 CI (`.ci/run`) builds everything from source, runs `signoff run` on signoff/gunsol.toml (the whole
-converter at every corner) and on signoff/gunsol_array.toml (DRC, LVS and the extracted comparator
-of the drawn array), draws the datasheet's plots from that run, prints signoff/pending and then
+converter at every corner), on signoff/gunsol_array.toml (DRC, LVS and the extracted comparator
+of the drawn array) and on signoff/gunsol_frontend.toml (DRC, LVS and the crossings of the drawn
+frontend alone), draws the datasheet's plots from that run, prints signoff/pending and then
 runs `make test`.
 
 Two longer runs stay out of CI and are recorded in doc/: `make crossings` runs each block's
 shortest bench where the specification's ranges cross (doc/crossings.md), and `make mismatch`
 runs the ramp with 30 fixed-seed mismatch samples and the wake with 10 at tt (doc/mismatch.md).
-`make layout-png` redraws the picture of the array in doc/ from its GDS.
+`make layout-png` redraws the pictures of the array and the frontend in doc/ from their GDS.
 
 ## Layout of the tree
 
@@ -117,7 +119,7 @@ runs the ramp with 30 fixed-seed mismatch samples and the wake with 10 at tt (do
 |---|---|
 | xschem/ | Leaf cells: ladder, preamplifier, interpolation, comparator, clock gate, PD level shifter, bias |
 | spice/ | Hand-written levels above them: frontend, comparator array, core, macro with the encoder |
-| layout/ | Magic Tcl script that draws the comparator array, and the script that plots it |
+| layout/ | Magic Tcl scripts that draw the comparator array and the frontend, and the script that plots them |
 | rtl/ | Encoder, its d_cosim wrapper and the real-number model |
 | benches/ | ngspice decks, one a bench, and the SystemVerilog testbenches of the model and logic benches |
 | post/ | Tcl measurements on the benches' transient records, the tester procedure and the plot generator |
