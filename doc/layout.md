@@ -135,6 +135,7 @@ bench, with gunsol_clkgen (schematic) driving the extracted array before the str
 | ss_cold | 1.774 | 1.884 | 1.277 | 186 | 64.8 |
 | ff_hot | 0.877 | 0.945 | 0.648 | 111 | 41.5 |
 | ff_hot, -40 C, VDDD 1.62 V | 0.862 | 0.926 | 0.586 | 98 | 36.0 |
+| ss_cold, with the straps | 1.839 | 1.949 | 1.310 | 188 | 67.2 |
 
 The wiring makes the comparator much slower than its schematic. At ss_cold the schematic resolved in
 1.09 ns with the old hand wire estimates, and the extracted array takes 1.78 ns against the 2.0 ns
@@ -238,18 +239,23 @@ The planted fault `tests/faults/frontend_taps_swapped.patch` exchanges r3 and r7
 node list, so preamplifiers 3 and 7 take their references from each other's taps, and LVS catches it.
 
 The converter's benches simulate the extracted frontend, which is a listed cell of
-`signoff/gunsol.toml`. At tt (`signoff sim signoff/gunsol.toml BENCH --corner tt -j 1`), against
+`signoff/gunsol.toml`. From `signoff sim signoff/gunsol.toml BENCH --corner CORNER -j 1`, against
 the schematic frontend with its hand wire estimates:
 
-| Figure | Schematic | Extracted |
-|---|---|---|
-| codes.code_errors | 0 | 0 |
-| codes.span | 0.99368 | 0.99387 |
-| frontend.thr_error_mv | 5.60 | 5.53 |
-| frontend.gain_db | 9.03 | 9.12 |
-| frontend.bw_mhz | 628 | 492 |
-| frontend.headroom_mv (VCM 1.10 V) | 86.4 | 90.9 |
-| frontend.idd_ua_pd | 0.40 | 0.50 |
+| Figure | Schematic, tt | Extracted, tt | Extracted, ss_cold |
+|---|---|---|---|
+| codes.code_errors | 0 | 0 | |
+| codes.span | 0.99368 | 0.99387 | |
+| frontend.thr_error_mv | 5.60 | 5.53 | 5.01 |
+| frontend.gain_db | 9.03 | 9.12 | 8.28 |
+| frontend.bw_mhz | 628 | 492 | 470 |
+| frontend.headroom_mv (VCM 1.05 V) | 44.5 | 49.0 | 66.1 |
+| frontend.span | 0.99368 | 0.99387 | 0.99394 |
+| frontend.idd_ua_pd | 0.40 | 0.50 | 0.42 |
+
+The headroom row is set at ss_cold, where it holds. The model bench at tt
+(`signoff sim signoff/gunsol.toml model --corner tt`) runs its block runs on the extracted frontend
+and gives gain_db 9.12, bw_mhz 485, threshold_error_mv 5.53 and sndr_db 25.9.
 
 The bandwidth falls by a fifth, because each preamplifier output now carries its drain buses, its
 spine, the interpolation tracks and the run to the array. The extracted frontend also simulates each
