@@ -1,5 +1,4 @@
 * Bias start-up: PD release, a short sleep, then 10 us and 1 ms VDDA ramps with PD held low
-.include $ROOT/spice/gunsol_frontend.spice
 
 * KLU stops with a timestep too small at the PD release at ss_cold and stalls at tt, so this deck
 * keeps ngspice's Sparse solver. It is the cheapest bench, so the cost is small.

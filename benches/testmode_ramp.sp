@@ -1,6 +1,4 @@
 * Gunsol test mode on a slow ramp through trip points 5 and 6, frames on TEST_SDO and codes on D
-.option klu
-.include $ROOT/spice/gunsol_frontend.spice
 .include $ROOT/spice/gunsol_core.spice
 .include $ROOT/spice/gunsol_adc.spice
 .include $ROOT/benches/converter_stimulus.spice
