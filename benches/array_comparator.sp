@@ -1,4 +1,4 @@
-Gunsol comparator array alone: resolve time of comparators 8 and 1 at 5 mV, extracted
+Gunsol comparator array alone: resolve time of comparators 8, 1 and 15 at 5 mV, extracted
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vcm = {vdd - 0.42}
@@ -22,7 +22,7 @@ rclkc clkc_source clkc 50
 vclk clk_source 0 pulse(0 {vddd} {first_edge - 150p} 100p 100p {period/2 - 100p} {period})
 rclk clk_source clk 50
 
-* Comparators 8 and 1 at 5 mV, opposite in sign, each changed in the reset phase
+* Comparators 8, 1 and 15 at 5 mV, 1 and 15 opposite in sign to 8, each changed in the reset phase
 .param change = {first_edge + 3.5n}
 vdiff diff 0 pwl(0 {-small}
 + {change + 0*period} {-small} {change + 0*period + 100p} {small}
@@ -33,6 +33,8 @@ rcp8 pos_source cp8 100
 rcn8 neg_source cn8 100
 rcp1 neg_source cp1 100
 rcn1 pos_source cn1 100
+rcp15 neg_source cp15 100
+rcn15 pos_source cn15 100
 
 * The others at 25 mV, positive below comparator 8 and negative above it
 vother_high other_high 0 {vcm + other / 2}
@@ -49,7 +51,6 @@ rcp11 other_low cp11 100
 rcp12 other_low cp12 100
 rcp13 other_low cp13 100
 rcp14 other_low cp14 100
-rcp15 other_low cp15 100
 rcn2 other_low cn2 100
 rcn3 other_low cn3 100
 rcn4 other_low cn4 100
@@ -62,30 +63,55 @@ rcn11 other_high cn11 100
 rcn12 other_high cn12 100
 rcn13 other_high cn13 100
 rcn14 other_high cn14 100
-rcn15 other_high cn15 100
 
 xarray cp1 cp2 cp3 cp4 cp5 cp6 cp7 cp8 cp9 cp10 cp11 cp12 cp13 cp14 cp15
 + cn1 cn2 cn3 cn4 cn5 cn6 cn7 cn8 cn9 cn10 cn11 cn12 cn13 cn14 cn15 clkc
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdda 0 vddd 0 gunsol_comparator_array
 
-* Encoder input flip-flops
-xcapture1 clk t1 0 0 vddd vddd q1 sky130_fd_sc_hd__dfxtp_1
-xcapture2 clk t2 0 0 vddd vddd q2 sky130_fd_sc_hd__dfxtp_1
-xcapture3 clk t3 0 0 vddd vddd q3 sky130_fd_sc_hd__dfxtp_1
-xcapture4 clk t4 0 0 vddd vddd q4 sky130_fd_sc_hd__dfxtp_1
-xcapture5 clk t5 0 0 vddd vddd q5 sky130_fd_sc_hd__dfxtp_1
-xcapture6 clk t6 0 0 vddd vddd q6 sky130_fd_sc_hd__dfxtp_1
-xcapture7 clk t7 0 0 vddd vddd q7 sky130_fd_sc_hd__dfxtp_1
-xcapture8 clk t8 0 0 vddd vddd q8 sky130_fd_sc_hd__dfxtp_1
-xcapture9 clk t9 0 0 vddd vddd q9 sky130_fd_sc_hd__dfxtp_1
-xcapture10 clk t10 0 0 vddd vddd q10 sky130_fd_sc_hd__dfxtp_1
-xcapture11 clk t11 0 0 vddd vddd q11 sky130_fd_sc_hd__dfxtp_1
-xcapture12 clk t12 0 0 vddd vddd q12 sky130_fd_sc_hd__dfxtp_1
-xcapture13 clk t13 0 0 vddd vddd q13 sky130_fd_sc_hd__dfxtp_1
-xcapture14 clk t14 0 0 vddd vddd q14 sky130_fd_sc_hd__dfxtp_1
-xcapture15 clk t15 0 0 vddd vddd q15 sky130_fd_sc_hd__dfxtp_1
+* Route from each T pin to its capture flop in the encoder, an estimate until the macro is drawn.
+* The floorplan puts the encoder directly above the array with its T pins at the array's pitch, a
+* 10 um channel between them, and the routed encoder's longest T net is 16.3 um. We take 40 um of
+* the flow's metal 1 (0.172 fF and 0.893 Ohm an um, the worst of its lower metals).
+.param route_um = 40
+.subckt t_route near far
+rwire near far {0.893 * route_um}
+cnear near 0 {0.086e-15 * route_um}
+cfar far 0 {0.086e-15 * route_um}
+.ends t_route
 
-.save clkc t1 t8
+* Encoder input flip-flops at the far end of each route
+xroute1 t1 d1 t_route
+xcapture1 clk d1 0 0 vddd vddd q1 sky130_fd_sc_hd__dfxtp_1
+xroute2 t2 d2 t_route
+xcapture2 clk d2 0 0 vddd vddd q2 sky130_fd_sc_hd__dfxtp_1
+xroute3 t3 d3 t_route
+xcapture3 clk d3 0 0 vddd vddd q3 sky130_fd_sc_hd__dfxtp_1
+xroute4 t4 d4 t_route
+xcapture4 clk d4 0 0 vddd vddd q4 sky130_fd_sc_hd__dfxtp_1
+xroute5 t5 d5 t_route
+xcapture5 clk d5 0 0 vddd vddd q5 sky130_fd_sc_hd__dfxtp_1
+xroute6 t6 d6 t_route
+xcapture6 clk d6 0 0 vddd vddd q6 sky130_fd_sc_hd__dfxtp_1
+xroute7 t7 d7 t_route
+xcapture7 clk d7 0 0 vddd vddd q7 sky130_fd_sc_hd__dfxtp_1
+xroute8 t8 d8 t_route
+xcapture8 clk d8 0 0 vddd vddd q8 sky130_fd_sc_hd__dfxtp_1
+xroute9 t9 d9 t_route
+xcapture9 clk d9 0 0 vddd vddd q9 sky130_fd_sc_hd__dfxtp_1
+xroute10 t10 d10 t_route
+xcapture10 clk d10 0 0 vddd vddd q10 sky130_fd_sc_hd__dfxtp_1
+xroute11 t11 d11 t_route
+xcapture11 clk d11 0 0 vddd vddd q11 sky130_fd_sc_hd__dfxtp_1
+xroute12 t12 d12 t_route
+xcapture12 clk d12 0 0 vddd vddd q12 sky130_fd_sc_hd__dfxtp_1
+xroute13 t13 d13 t_route
+xcapture13 clk d13 0 0 vddd vddd q13 sky130_fd_sc_hd__dfxtp_1
+xroute14 t14 d14 t_route
+xcapture14 clk d14 0 0 vddd vddd q14 sky130_fd_sc_hd__dfxtp_1
+xroute15 t15 d15 t_route
+xcapture15 clk d15 0 0 vddd vddd q15 sky130_fd_sc_hd__dfxtp_1
+
+.save clkc d1 d8 d15
 .tran 2p 14n 0 10p
 
 * CLKC edge at the array
@@ -93,15 +119,25 @@ xcapture15 clk t15 0 0 vddd vddd q15 sky130_fd_sc_hd__dfxtp_1
 .meas tran clkc_rise_80 when v(clkc)='0.8*vdd' rise=2
 .meas tran clkc_edge_ps param='(clkc_rise_80 - clkc_rise_20) * 1e12'
 
-* Comparator 8 rises at edge 2 and falls at edge 3, comparator 1 the other way
+* Comparator 8 rises at edge 2 and falls at edge 3, comparators 1 and 15 the other way, each
+* read at its capture flop
 .meas tran clkc_2 when v(clkc)='vdd/2' rise=2
 .meas tran clkc_3 when v(clkc)='vdd/2' rise=3
-.meas tran middle_valid_2 when v(t8)='0.8*vddd' rise=1 td='first_edge + 1*period'
-.meas tran middle_valid_3 when v(t8)='0.2*vddd' fall=1 td='first_edge + 2*period'
-.meas tran end_valid_2 when v(t1)='0.2*vddd' fall=1 td='first_edge + 1*period'
-.meas tran end_valid_3 when v(t1)='0.8*vddd' rise=1 td='first_edge + 2*period'
+.meas tran middle_valid_2 when v(d8)='0.8*vddd' rise=1 td='first_edge + 1*period'
+.meas tran middle_valid_3 when v(d8)='0.2*vddd' fall=1 td='first_edge + 2*period'
+.meas tran end_valid_2 when v(d1)='0.2*vddd' fall=1 td='first_edge + 1*period'
+.meas tran end_valid_3 when v(d1)='0.8*vddd' rise=1 td='first_edge + 2*period'
+.meas tran far_valid_2 when v(d15)='0.2*vddd' fall=1 td='first_edge + 1*period'
+.meas tran far_valid_3 when v(d15)='0.8*vddd' rise=1 td='first_edge + 2*period'
 .meas tran resolve_middle_ns param='max(middle_valid_2 - clkc_2, middle_valid_3 - clkc_3) * 1e9'
 .meas tran resolve_end_ns param='max(end_valid_2 - clkc_2, end_valid_3 - clkc_3) * 1e9'
-.meas tran resolve_ns param='max(resolve_middle_ns, resolve_end_ns)'
+.meas tran resolve_far_ns param='max(far_valid_2 - clkc_2, far_valid_3 - clkc_3) * 1e9'
+.meas tran resolve_ns param='max(resolve_middle_ns, max(resolve_end_ns, resolve_far_ns))'
+
+* T edge at the capture flop, 20 to 80% of VDDD, the slower of the two
+.meas tran middle_rise_20 when v(d8)='0.2*vddd' rise=1 td='first_edge + 1*period'
+.meas tran middle_fall_20 when v(d8)='0.2*vddd' fall=1 td='first_edge + 2*period'
+.meas tran middle_fall_80 when v(d8)='0.8*vddd' fall=1 td='first_edge + 2*period'
+.meas tran t_edge_ns param='max(middle_valid_2 - middle_rise_20, middle_fall_20 - middle_fall_80) * 1e9'
 
 .end

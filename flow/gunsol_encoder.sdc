@@ -18,9 +18,10 @@ set thermometer [get_ports {thermometer[*]}]
 set_input_delay -clock clk -max 2.3 $thermometer
 set_input_delay -clock clk -min 0.40 $thermometer
 
-# The edge of T was not measured. A fast edge is taken for hold and a slow one for setup.
+# Edge of T at the capture flop, 20 to 80%, with the estimated route to the encoder (comparator
+# bench): 0.058 ns at full swing at ff_hot, 0.199 ns at 5 mV at ss_cold
 set_input_transition -min 0.05 $thermometer
-set_input_transition -max 0.30 $thermometer
+set_input_transition -max 0.20 $thermometer
 
 # RST_N, PD and TEST_EN are asynchronous to CLK (PD and TEST_EN have their own synchronizers).
 # They keep a bound of one period on their wiring and no hold check.

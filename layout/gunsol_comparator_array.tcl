@@ -253,7 +253,7 @@ device M22 nfet_01v8 0.42 0.15 2.4 15.875 down
 
 # Level shifter and output buffer on VDDD
 device M24 nfet_01v8 1 0.15 -1.6 17.775 up
-device M28 nfet_01v8 0.5 0.15 0 17.775 up
+device M28 nfet_01v8 1 0.15 0 17.775 up
 device M23 nfet_01v8 1 0.15 1.6 17.775 up
 device M26 pfet_01v8 0.42 0.2 -1.6 21.42 down
 device M27 pfet_01v8 1 0.2 0 21.42 down

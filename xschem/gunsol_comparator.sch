@@ -174,9 +174,9 @@ C {devices/lab_pin.sym} 820 1170 0 0 {name=l106 lab=VDDD}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l107 lab=SHB}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l108 lab=VDDD}
 T {W=1 L=0.2: T into the encoder flip-flop and its route} 860 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M28 L=0.15 W=0.5 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M28 L=0.15 W=1 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l109 lab=T}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l110 lab=VSSD}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l111 lab=SHB}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l112 lab=VSSA}
-T {W=0.5: T into the encoder flip-flop and its route. Body on VSSA, which owns every substrate tap} 1260 1190 0 0 0.2 0.2 {}
+T {W=1: T falls into the encoder flip-flop and a 40 um route within 2 ns at ss_cold. Body on VSSA, which owns every substrate tap} 1260 1190 0 0 0.2 0.2 {}
