@@ -8,13 +8,15 @@ namespace eval datasheet {
 
     # What each bench simulates, where the run's netlist label says less
     variable netlists {
-        model "model, from blocks with the extracted array"
-        agreement "model and transistors, extracted array"
+        model "model, from blocks with the extracted frontend and array"
+        agreement "model and transistors, extracted frontend and array"
         logic "RTL"
         flow "encoder layout"
-        codes "extracted array" ramp "extracted array" sine "extracted array" wake "extracted array"
-        pd "extracted array" testmode "extracted array" frontend "extracted array"
-        comparator "extracted array"
+        codes "extracted frontend and array" ramp "extracted frontend and array"
+        sine "extracted frontend and array" wake "extracted frontend and array"
+        pd "extracted frontend and array" testmode "extracted frontend and array"
+        frontend "extracted frontend and array" bias_start "bias schematic, extracted frontend"
+        comparator "extracted array, estimated T route"
     }
 }
 

@@ -204,3 +204,72 @@ the benches did not show, although that circuit met every transistor row on the 
        schematic). At ss and 125 C the figure reads -13.7 mV, which is listed (doc/crossings.md). It
        runs the bias and frontend and not the whole converter, whose wake after a 40 ns sleep is the
        wake bench.
+
+A review of the finished circuit, after the model, test mode, tester, flow and datasheet had
+landed, read the netlists, benches, layout script, RTL and documents, and reran parts of CI on a
+second host. It found six more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - A comparator 5 that trips 70 mV late passes comparator 6, so the raw word holds a bubble
+       that the encoder's majority hides from D. The tester stopped on it as on a garbled record,
+       and counted frames from a fixed edge, so a TEST_EN one cycle late lost a good record.
+     - high
+     - Each trip point comes from its own comparator's bits. Bubbles and order errors are
+       printed as figures, only an unreadable record is rejected, and the first frame is found
+       from the first start bit.
+     - tests/tester.test (comparator 5 at +70 mV, a toggling comparator, TEST_EN one cycle late).
+       `make tester-ramp` at tt on transistors (extracted array, schematic frontend): as drawn,
+       trip points 5 and 6 at -150.0 and -100.0 mV and no bubble; with comparator 5 planted late,
+       trip point 5 at -74.0 mV, 13 bubble frames and one order error, while D alone put its
+       transitions at -100.9 and -74.6 mV (doc/tester.md).
+   * - R21
+     - The encoder's 45 flops kept toggling at 200 MHz in power-down, about 0.4 mW of VDDD.
+     - high
+     - PD, synchronised by two flops, enables the kit's sky130_fd_sc_hd__dlclkp_1 in front of
+       every other flop of the encoder. D holds its last code.
+     - Flow bench: 49.8 uW asleep against 511 uW awake at ss_n40C_1v60, 73.6 against 769 uW at
+       ff_n40C_1v95 (routed encoder). Logic bench checks D through the sleep and the codes after
+       the gate opens. Rows wake and wake_phase rerun in the CI run.
+   * - R22
+     - The same clean clone that passed on one host ran every 200 MS/s ramp into its 40-minute
+       limit on a host three times slower per core.
+     - high
+     - KLU and a 100 ps maximum step, kept finer where a figure moves (sine 20 ps, comparator
+       benches 10 ps), and bias_start on Sparse. Each bench's minutes leave twice its CPU time on
+       the slower host.
+     - doc/runtime.md: before and after for every bench at tt and ss_cold, and the CI wall time.
+   * - R23
+     - T was loaded by one flop and the array's own wire, not by the route to the encoder.
+     - high
+     - The flow places the encoder's T pins on its bottom edge in the array's order at 11.6 um
+       pitch. Each T in the comparator and array benches carries an estimated 40 um route plus
+       the capture flop, and the SDC takes the measured T edge. M28 went to 1 um (doc/failures.md).
+     - Rows comparator, comparator_capture and comparator_extracted with the route on all fifteen
+       comparators, comparator 15 timed in the array bench. The route is an estimate until the
+       macro is drawn.
+   * - R24
+     - The pd bench started in power-down and the frontend bench averaged before the entry had
+       settled, so the two figures disagreed and neither was the settled current after an entry.
+     - medium
+     - Both enter power-down from operation (the pd bench during CLK high) and average two
+       128-cycle windows, the first 128 cycles after the entry. The worse window is judged and the
+       two must agree within 0.05 uA.
+     - Rows pd_current, pd_reference, pd_settled, frontend_pd_current and frontend_pd_settled.
+       At ff, 125 C, VDDA 1.62 V and VCM 1.15 V the pd bench read 0.484 and 0.497 uA at VDDD 1.62
+       and 1.98 V, and the frontend bench 0.600 uA (schematic frontend, before it was drawn).
+   * - R25
+     - The wake bench released PD only at a falling CLK edge.
+     - medium
+     - The release phase is a parameter of the wake bench, and the datasheet gives the wake as
+       the worst over phase, corner and crossing.
+     - Row wake_phase, with the release 0.2, 1.2 and 4.0 ns after a rising CLK edge at every
+       corner. Before the frontend was drawn it read 19.8 to 26.0 ns (schematic frontend).

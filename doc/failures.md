@@ -175,3 +175,72 @@ only when it is wider than 1 mV.
 0.6 s a point, and a 1 mV sweep took 8.5 minutes. The model bench sweeps in 5 mV steps and interpolates
 each threshold between two points, which the agreement row then checks against the transistor ramp.
 
+
+## Simulation cost
+
+**Coarser step moves knife-edge codes.** With KLU and a 100 ps maximum step, two of the sine's codes
+at tt changed from 9 to 10. Both samples sit at 73.5 mV, 1.5 mV below comparator 9's threshold, where
+the sine slews about 6.5 ps a millivolt, so a few picoseconds of numerical aperture decide them. A 50
+ps step changed the same two codes, and 20 ps with KLU gave every code of the old run. The sine bench
+keeps 20 ps. In the ramp, one code of 771 (tt, sample 3, the step at 151.56 mV) moved from 10 to 11 at
+100 ps and at 50 ps, which moved that sample's INL from 0.164 to 0.137 LSB. Its input is static at the
+sample, so the mismatch puts comparator 11 within numerical noise of that step. The ramp keeps 100 ps,
+because 20 ps would cost three times the CPU, and the case is recorded in doc/runtime.md.
+
+**KLU stalls the bias start-up bench.** Under KLU the bias_start deck stopped with "timestep too
+small" at the PD release at ss_cold and had not finished after 30 minutes at tt. The deck now sets
+`.option sparse`, which gives exactly the old figures in 23 CPU seconds a run.
+
+**Comparator benches at 100 ps.** A 100 ps maximum step moved resolve_ns by 1.8% and t_early_ns by
+up to 6%. Both comparator benches keep a 10 ps maximum step, which is within 0.07% of the 2 ps run
+and costs a third of it.
+
+## Frontend layout
+
+**Array slowed by wide straps.** Metal 4 straps 4 um wide over all five rails of the array added 0.7
+to 1.0 fF to DP, OUTP and Q, and resolve_ns at ss_cold rose to 1.910 ns. The straps were narrowed to
+what the 5 mV drop allows and moved where fewest latch spines cross, and the upper VSSA rail has none
+(1.840 ns before the route load below).
+
+**Metal 3 minimum area at via stacks.** Lone via stacks in the frontend failed the metal 3 area rule.
+The via 3 pads were widened to 0.5 um, and midpoints 0 and 9, which have no lead, lost their stacks.
+
+**Ladder faults no longer simulated.** The planted faults that narrow a ladder segment and tie the
+ladder switch on patched the ladder schematic, which the converter stopped simulating once the
+frontend was drawn. They are now patches to the layout script, rebuilt with `make layout`.
+
+**Bandwidth with the drawn wiring.** Preamplifier 5's bandwidth at tt fell from 628 to 492 MHz with
+the extracted wiring (470 MHz at ss_cold, against 400). The drawn frontend has every finger as its
+own device, 585 devices against 140, which roughly doubles the CPU time of every converter bench.
+
+## T route
+
+**Falling T too slow with the route load.** With 40 um of estimated route and the capture flop on
+comparator 15, the array's far comparator read 2.006 ns at ss_cold against the 2.0 ns of row
+comparator_extracted, on its falling edge. The output NMOS M28 went from 0.5 to 1 um, the width of
+its neighbours in the same row, and the figure is 1.945 ns. With 150 um of route the converter's
+comparator read 2.107 ns, so the route estimate must be checked once the macro is drawn.
+
+## Tester and clock gate
+
+**Tester rejected a failing die as a broken record.** The tester required every frame to be a
+thermometer word and counted frames from a fixed edge, so a comparator tripping past its neighbour
+stopped it like a garbled record. It now takes each trip point from that comparator's own bits,
+prints bubbles and order errors as figures, and finds the first frame from the first start bit.
+
+**Clock gate saved little at first.** By default the flow's clock tree balanced the two PD
+synchronizer flops against the gated flops with delay buffers on the free-running clock, built from
+clkbuf_16, leaving 290 uW at ss_n40C_1v60 with the gate closed. Without insertion-delay balancing,
+delay buffers or dummy loads, and with clkbuf_4 only, the figure is 49.8 uW.
+
+## Power-down
+
+**Power-down current read before it settled.** The frontend bench averaged 100 to 200 ns after PD,
+while floating nodes were still draining, and the pd bench started in power-down. At ff_hot the
+converter's VDDA current 100 to 200 ns after a real entry is about 1.1 uA against 0.5 uA settled.
+Both benches now enter from operation and average two 128-cycle windows starting 128 cycles after
+the entry, judge the worse one, and hold the two to within 0.05 uA.
+
+**Ladder switch leakage at low VDDA and high VCM.** At ff, 125 C, VDDA 1.62 V and VCM 1.15 V the
+gate of the ladder switch sits only 0.22 V above REFP (1.40 V), so REFP leaks 0.147 uA, within the
+1 uA of row pd_reference.

@@ -1,38 +1,41 @@
 # Run time
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 6e1a854, on this
-machine's 8 cores with nothing else running on them, with signoff running one ngspice thread a run
-and eight runs at a time. Each run's time is taken from its folder (first file written to last file
-closed), so it includes ngspice's start-up and the post script.
+Every transient runs ngspice's KLU solver with a 100 ps maximum step (`tran 20p STOP START 100p`),
+set for the whole configuration by `options = "klu"` under [spice]. A bench keeps a finer step only
+where a coarser one moved its figures: the sine keeps 20 ps, both comparator benches keep 10 ps, and
+bias_start keeps Sparse 1.3 (`.option sparse`), because KLU stalls it. Each bench's `minutes` in
+signoff/gunsol.toml leaves at least twice its CPU time on a host three times slower than this one.
 
-Since the array is drawn, every whole-converter bench simulates its capacitance-only extraction,
-about 2,170 wiring capacitors between the comparators' inner nodes. That makes each transient about
-1.8 times as costly as with the array's schematic: the codes bench at tt took 6.9 CPU minutes with
-the extracted array and 3.9 CPU minutes with `--schematic` (user time of `signoff sim ... codes
---corner tt -j 1`, both measured under load, so both are high).
+## Before and after the solver change
 
-| Bench | Runs | Transient | Seconds a run |
+Each bench was run at tt and ss_cold with `signoff sim signoff/gunsol.toml BENCH --corner
+tt,ss_cold` on commit 5b6abb7 (Sparse, the old steps) and on the same tree with KLU and the new steps,
+on this 8-core host, both with the extracted comparator array and the frontend's schematic. The
+ramp ran at 200 MS/s with its three mismatch samples (`--at fclk_mhz=200`). CPU seconds are each
+ngspice process's user and system time, read from /proc every 2 s, so they do not depend on how
+loaded the host was (it was loaded). The before codes runs finished before that reading began, and
+their times are wall times on an idle host.
+
+| Bench | CPU s a run, before | CPU s a run, after | Figures |
 |---|---|---|---|
-| ramp, 200 MS/s, mismatch | 9 | 1.32 us | 745 to 977 |
-| ramp, 250 MS/s, mismatch (stretch) | 9 | 1.05 us | 672 to 834 |
-| agreement (block runs, model ramp, transistor ramp) | 3 | 1.32 us and block runs | 974 to 1,021 |
-| sine | 3 | 0.54 us | 360 to 399 |
-| codes | 3 | 0.44 us | 224 to 262 |
-| model (block runs and the model's sine) | 3 | DC, AC, three comparator staircases | 168 to 227 |
-| testmode | 3 | 0.28 us | 176 to 193 |
-| wake, mismatch | 9 | 0.30 us | 172 to 213 |
-| pd | 2 | 0.56 us | 149 to 160 |
-| frontend | 4 | DC, AC and a short transient | 94 to 166 |
-| flow (the encoder through the stock flow) | 1 | | 83 |
-| comparator | 4 | 27 ns | 62 to 67 |
-| bias_start (four runs in one deck) | 3 | 0.6 us, 0.2 us, 11 us and 1 ms | 30 to 34 |
-| logic (Icarus) | 1 | | under 10 |
+| codes | 186 to 189 | 69 | all 81 codes identical at both corners, span identical |
+| ramp, 200 MS/s, 3 samples | 559 to 589 (tt), 733 to 764 (ss_cold) | 210 to 234 (tt), 211 to 244 (ss_cold) | 5 of 6 records identical; tt sample 3 has one code of 257 moved (see below) |
+| sine | 241 to 244 | 236 (20 ps kept) | all codes identical at 20 ps; at 100 ps or 50 ps two codes moved at tt (88 to 104 s) |
+| comparator | 53 to 58 | 16 to 29 (10 ps kept) | resolve_ns, t_late_ns, t_early_ns within 0.07%; at 100 ps they moved by 1.8 to 6% |
+| array comparator | 63 to 67 | 8 to 9 (10 ps kept) | resolve_ns 1.77564 against 1.77551 ns (ss_cold), 1.13846 against 1.13859 ns (tt) |
+| frontend | 91 to 131 | 67 to 97 | thresholds, gain, headroom, span identical; bandwidth 628.1243 against 628.1241 MHz |
+| bias_start | 22 to 23 | 23 (Sparse kept) | identical; under KLU it failed at ss_cold and had not ended after 30 minutes at tt |
+| testmode | 170 | 39 to 40 | three frames, no wrong word, both corners |
+| wake, 3 samples | 138 to 150 | 58 to 69 | wake_ns 22.5 ns in all six runs, NBIAS at the release within 0.3 uV |
+| pd | 128 to 143 | 47 to 48 | the idle current at tt and ss_cold (not judged there) moved from 0.023 to 0.034 uA and from 0.025 to 0.029 uA |
+| model | 141 to 144 for the frontend runs | 61 to 64 | sndr_db 25.97 and 25.96 dB, identical |
+| agreement | 527 to 542 for the ramp, 105 to 109 for the frontend | 221 to 227 and 99 to 102 | transition_error_mv 3.175 to 3.275 (tt), 2.675 to 2.875 (ss_cold) |
 
-The spec check of signoff/gunsol.toml took 3,332 s of wall time and its four planted faults 363 s.
-The whole of signoff/gunsol_array.toml (DRC, LVS, extraction, the array bench at three corners and
-the layout fault) took about two minutes. The CI script reached `make test` after 3,830 s (64
-minutes), inside CI's 120-minute limit but over its 30-minute aim. A second clean-clone run, on
-commit a13ac3d, reached `make test` after 3,456 s (58 minutes) with the same figures in every row. The ramps are more than half of
-the cost, and the stretch ramp at 250 MS/s alone about a third, so a cheaper ramp (a coarser step
-between the clock edges, or fewer records saved) is the first thing to try when CI has to shrink.
+The one ramp code that moved sits at 151.56 mV in tt sample 3, where mismatch puts comparator 11's
+threshold within numerical noise of that step. It read 10 before and 11 after, at 100 ps and at
+50 ps alike, which moves that sample's INL from 0.164 to 0.137 LSB and leaves its DNL at 0.215 LSB.
+Only a 20 ps step would keep it, at three times the CPU, so the ramp keeps 100 ps. The 250 MS/s ramp,
+the pd bench at ff_hot and the flow were not part of this comparison. The pd bench was then
+rewritten to enter power-down from operation.
 
+## CI
