@@ -438,8 +438,10 @@ xarray cp1 cp2 cp3 cp4 cp5 cp6 cp7 cp8 cp9 cp10 cp11 cp12 cp13 cp14 cp15
 + cn1 cn2 cn3 cn4 cn5 cn6 cn7 cn8 cn9 cn10 cn11 cn12 cn13 cn14 cn15 clkc
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdda 0 vddd 0 gunsol_comparator_array
 }
+    # The trip search steps the input by 0.6 mV, where a 100 ps maximum step makes decisions
+    # change back at ff_hot, so this deck keeps the comparator benches' 10 ps.
     append text ".control\nsave $saved\n" \
-        [format "tran 20p %.4e 0 100p\n" $stop] \
+        [format "tran 2p %.4e 0 10p\n" $stop] \
         $lets \
         "set wr_singlescale\nset wr_vecnames\n" \
         "wrdata offsets_$stage.txt $names\n" \

@@ -111,6 +111,9 @@ runs `make test`.
 Two longer runs stay out of CI and are recorded in doc/: `make crossings` runs each block's
 shortest bench where the specification's ranges cross (doc/crossings.md), and `make mismatch`
 runs the ramp with 30 fixed-seed mismatch samples and the wake with 10 at tt (doc/mismatch.md).
+Both were last run before the frontend was drawn. `make tester-ramp` runs a test-mode ramp of the
+transistor converter through trip points 5 and 6, as drawn and with comparator 5 planted 70 mV late,
+through signoff/extra/testmode_ramp.toml, and reads both records with the tester (doc/tester.md).
 `make layout-png` redraws the pictures of the array and the frontend in doc/ from their GDS.
 
 ## Layout of the tree

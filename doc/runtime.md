@@ -39,3 +39,31 @@ the pd bench at ff_hot and the flow were not part of this comparison. The pd ben
 rewritten to enter power-down from operation.
 
 ## CI
+
+The drawn frontend made every converter bench about three times as costly again, because its
+extraction holds 585 devices (every finger of a preamplifier pair on its own) against 140 in the
+schematic, with their wiring capacitance. These CPU seconds a run come from the clean-clone
+`.ci/run` on commit 220fcd8 (extracted frontend and array, this host, eight runs at a time):
+
+| Bench | Runs | CPU s a run | minutes |
+|---|---|---|---|
+| ramp, 200 MS/s, mismatch | 9 | 607 to 702 | 75 |
+| ramp, 250 MS/s, mismatch (stretch) | 9 | 293 to 601 | 75 |
+| agreement (block runs, transistor ramp, model ramp) | 3 | 111 to 206 for the frontend, 534 to 598 for the ramp | 90 |
+| pd | 2 | 501 to 541 | 55 |
+| sine | 3 | 340 to 412 | 45 |
+| frontend | 4 | 154 to 235 | 25 |
+| codes | 3 | 196 to 218 | 25 |
+| model (block runs and the model's sine) | 3 | 120 to 184 for the frontend, under 10 for each staircase | 25 |
+| testmode | 3 | 152 to 171 | 20 |
+| wake, mismatch, and wake_phase | 9 and 9 | 57 to 120, and 90 to 161 | 20 |
+| bias_start | 3 | 135 to 148 | 15 |
+| comparator | 4 | 22 to 27 | 5 |
+
+The spec check of signoff/gunsol.toml took 2,770 s of wall time and 23,200 CPU seconds, so the
+whole `.ci/run` took about an hour on this host, over the 25-minute aim and the 40-minute bound.
+On a host three times slower per core the same run would need about 70,000 CPU seconds, which does
+not fit CI's 120 minutes on 8 cores, although every bench's time-out leaves it room. This is
+listed in signoff/pending. The frontend's extraction is the first place to cut: merging the
+parallel fingers of each device after LVS, or simulating the frontend's capacitances on its
+schematic devices, would bring the converter benches back near the figures of the table above.
