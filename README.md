@@ -28,51 +28,57 @@ comparator pitch. Every bench simulates their extracted layouts.
 
 ## Results
 
-Every figure below comes from ngspice through signoff, with the encoder in d_cosim. The comparator
-array is simulated from its drawn layout (capacitance-only extraction) in every bench that contains
-it, and the other blocks from their schematics, so the whole-converter figures are marked
-"extracted array". Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors
-high) and ff_hot (1.98 V, 125 C, low). Ramp, wake and their rows use three fixed-seed mismatch
-samples at each corner.
+Every figure below comes from ngspice through signoff, with the encoder in d_cosim. The frontend
+(ladder, preamplifiers, interpolation) and the comparator array are simulated from their drawn
+layouts (capacitance-only extraction) in every bench that contains them, and the bias, pdshift and
+clkgen from their schematics, so the whole-converter figures are marked "extracted". The comparator
+benches load each T with an estimated 40 um route to the encoder plus its capture flop, because the
+macro is not assembled yet. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
+capacitors high) and ff_hot (1.98 V, 125 C, low). Ramp, wake and their rows use three fixed-seed
+mismatch samples at each corner.
 
 | Row | Limit | Worst over corners and samples | Where | Netlist |
 |---|---|---|---|---|
-| Wrong codes at the 16 code centres | 0 | 0 | every corner | extracted array |
-| DNL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.28 LSB | tt and ss_cold, sample 2 | extracted array |
-| INL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.26 LSB | tt and ss_cold, sample 2 | extracted array |
-| DNL at 250 MS/s (stretch) | 0.5 LSB | 0.28 LSB | tt and ss_cold, sample 2 | extracted array |
-| Largest sine error, 96.875 MHz, 64 codes | 1 LSB | 1 LSB | every corner | extracted array |
-| Wake from zero bias to 16 correct codes, mismatch | 100 ns | 22.5 ns | every corner and sample | extracted array |
-| VDDA current in power-down, CLK running | 5 uA | 0.57 uA | ff_hot, VDDD 1.98 V | extracted array |
-| Current into REFP in power-down | 1 uA | 0.00013 uA | ff_hot | extracted array |
-| VDDA power at 200 MS/s | 8 mW | 4.13 mW | tt | extracted array |
-| Comparator resolve time at 5 mV, in the converter with clkgen | 2.0 ns | 1.77 ns | ss_cold | extracted array |
-| Comparator of the array alone (signoff/gunsol_array.toml) | 2.0 ns | 1.78 ns | ss_cold | extracted |
-| Array DRC and LVS | clean, matched | clean, matched | | layout |
-| Bias start-up (PD release, 10 us and 1 ms ramps) | 50 ns | 20.9 ns | ss_cold | schematic |
-| SNDR near Nyquist, 0.95 of full scale | 22 dB | 25.96 dB | ss_cold | model from block runs with the extracted array |
-| Model transitions against the transistor ramp | 10 mV | 3.2 mV | tt | model and extracted array |
+| Wrong codes at the 16 code centres | 0 | 0 | every corner | extracted |
+| DNL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.37 LSB | ss_cold | extracted |
+| INL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.28 LSB | tt and ff_hot | extracted |
+| DNL at 250 MS/s (stretch) | 0.5 LSB | 0.37 LSB | ss_cold | extracted |
+| Largest sine error, 96.875 MHz, 64 codes | 1 LSB | 1 LSB | every corner | extracted |
+| Wake from zero bias to 16 correct codes, mismatch | 100 ns | 27.5 ns | ss_cold | extracted |
+| Wake with the release 0.2, 1.2 and 4.0 ns after CLK rises | 100 ns | 26.0 ns | ss_cold | extracted |
+| VDDA current in power-down, CLK running, settled | 5 uA | 0.59 uA | ff_hot | extracted |
+| Current into REFP in power-down | 1 uA | 0.0002 uA | ff_hot | extracted |
+| VDDA power at 200 MS/s | 8 mW | 4.19 mW | tt | extracted |
+| Comparator resolve time at 5 mV, in the converter with clkgen | 2.0 ns | 1.88 ns | ss_cold | extracted array, estimated T route |
+| Comparator of the array alone (signoff/gunsol_array.toml) | 2.0 ns | 1.95 ns | ss_cold | extracted, estimated T route |
+| Frontend crossings alone (signoff/gunsol_frontend.toml) | 10 mV | 6.1 mV | ff_hot | extracted |
+| Array and frontend DRC and LVS | clean, matched | clean, matched | | layout |
+| Bias start-up (PD release, 10 us and 1 ms ramps) | 50 ns | 21.2 ns | ss_cold | bias schematic |
+| SNDR near Nyquist, 0.95 of full scale | 22 dB | 25.83 dB | ss_cold | model from extracted blocks, see below |
+| Model transitions against the transistor ramp | 10 mV | 2.78 mV | tt | model and extracted, see below |
 | Failed checks of the encoder bench around the model | 0 | 0 | | RTL and model, Icarus |
 | Unknown outputs after reset | 0 | 0 | | RTL, Icarus |
-| Encoder setup slack, ss_n40C_1v60 and ff_n40C_1v95, 5 ns, 5% derate | 0 ns | 1.235 ns | ss_n40C_1v60 | routed encoder, extracted parasitics |
-| Encoder hold slack, same corners | 0 ns | 0.199 ns | ss_n40C_1v60 | routed encoder, extracted parasitics |
+| Encoder setup slack, ss_n40C_1v60 and ff_n40C_1v95, 5 ns, 5% derate | 0 ns | 0.524 ns | ss_n40C_1v60 | routed encoder |
+| Encoder hold slack, same corners | 0 ns | 0.203 ns | ff_n40C_1v95 | routed encoder |
 | Router violations of the encoder | 0 | 0 | | routed encoder |
-| Test-mode words on TEST_SDO at a DC input, three frames | 0 wrong | 0 wrong | every corner | extracted array |
+| Test-mode words on TEST_SDO at a DC input, three frames | 0 wrong | 0 wrong | every corner | extracted |
 
-The table is from one run of `.ci/run` on a clean clone of commit 6e1a854 (`signoff run` on both
-configurations, all rows, all corners). `signoff run signoff/gunsol.toml` and `signoff run
-signoff/gunsol_array.toml` both ended SIGNOFF PASS, with all five planted faults caught (start-up
-that never lets go, ladder switch always on, a ladder segment of the wrong width that the model's
-SNDR catches, a Gray bit off by one in the encoder, and in the array's configuration a missing CLKC
-leaf). The project's own rows in signoff/gunsol.toml (frontend thresholds, gain, bandwidth,
-headroom, span and power-down current; comparator capture window, early arrival and clock delay;
-NBIAS settling after a release and after a 10 ns sleep; the REFP peak on supply ramps; the held
-code and zero NBIAS of the wake bench; the test-mode frames) were met in the same run. The run took
-64 minutes of wall time before `make test`. doc/datasheet.md gives every row at every corner.
+The table is from one run of `.ci/run` on a clean clone of commit 220fcd8. signoff/gunsol_array.toml
+and signoff/gunsol_frontend.toml ended SIGNOFF PASS with their layout faults caught, and 211 project
+tests passed. signoff/gunsol.toml ended SIGNOFF FAIL: at ff_hot the comparator trip search of the
+model and agreement benches found decisions that changed back over more than 1 mV under the 100 ps
+step, so rows sndr and model_agreement had no value there, the narrow-segment fault could not be
+judged, and the fault that holds the ladder switch on timed out in its pd runs under the old
+10-minute limit. The trip search now keeps a 10 ps step, and the model bench was rerun alone at the
+three corners (`signoff sim signoff/gunsol.toml model`): 25.86, 25.83 and 25.89 dB at tt, ss_cold
+and ff_hot, and the agreement bench likewise: 2.78, 2.48 and 1.70 mV. Every other row of the specification and of the project's own was met in that run.
+doc/datasheet.md gives every row at every corner, and doc/runtime.md the run time, which is about
+an hour on this host and is listed in signoff/pending.
 
 Outside CI, `make crossings` ran each block's shortest bench at the other pairings of process,
 supply, temperature, input common mode and passives (doc/crossings.md), and `make mismatch` ran 30
-ramp samples and 10 wake samples at tt (doc/mismatch.md). With the budget's full 1.5 pF on NBIAS,
+ramp samples and 10 wake samples at tt (doc/mismatch.md). Both ran before the frontend was drawn
+and have not been rerun since, which signoff/pending lists. With the budget's full 1.5 pF on NBIAS,
 NBIAS was 2.2 mV off at tt and 2.5 mV off at ff_hot 35 ns after release, against 3 mV (a copy of the
 bias_start deck with the extra load, run outside signoff and not kept, schematic).
 
