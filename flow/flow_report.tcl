@@ -20,18 +20,32 @@ proc gunsol::flow::period {text} {
     return $period
 }
 
-# Worst slack of one section of the corner report, over its path groups ("GROUP SLACK" lines)
-proc gunsol::flow::worst_slack {text check corner} {
+# Lines of the one section of a report headed "== NAME CORNER"
+proc gunsol::flow::section {text report name corner} {
     set inside 0
     set found 0
-    set worst {}
+    set lines {}
     foreach line [split $text \n] {
         if {[string match "== *" $line]} {
-            set inside [expr {$line eq "== $check $corner"}]
+            set inside [expr {$line eq "== $name $corner"}]
             incr found $inside
             continue
         }
-        if {!$inside || [regexp {^\s*(Group\s+Slack|-+)?\s*$} $line]} {
+        if {$inside} {
+            lappend lines $line
+        }
+    }
+    if {$found != 1} {
+        error "the $report report has $found sections for $name at $corner"
+    }
+    return $lines
+}
+
+# Worst slack of one section of the corner report, over its path groups ("GROUP SLACK" lines)
+proc gunsol::flow::worst_slack {text check corner} {
+    set worst {}
+    foreach line [section $text corner $check $corner] {
+        if {[regexp {^\s*(Group\s+Slack|-+)?\s*$} $line]} {
             continue
         }
         set slack [lindex [split [string trim $line]] end]
@@ -41,9 +55,6 @@ proc gunsol::flow::worst_slack {text check corner} {
         if {$worst eq {} || $slack < $worst} {
             set worst $slack
         }
-    }
-    if {$found != 1} {
-        error "the corner report has $found sections for $check at $corner"
     }
     if {$worst eq {}} {
         error "no $check slack at $corner in the corner report"
@@ -73,21 +84,11 @@ proc gunsol::flow::route_violations {text} {
 
 # Total power in watts of one section of the power report ("== STATE CORNER", then the "Total" line)
 proc gunsol::flow::total_power {text state corner} {
-    set inside 0
-    set found 0
     set totals {}
-    foreach line [split $text \n] {
-        if {[string match "== *" $line]} {
-            set inside [expr {$line eq "== $state $corner"}]
-            incr found $inside
-            continue
-        }
-        if {$inside && [lindex $line 0] eq "Total" && [llength $line] == 6} {
+    foreach line [section $text power $state $corner] {
+        if {[lindex $line 0] eq "Total" && [llength $line] == 6} {
             lappend totals [lindex $line 4]
         }
-    }
-    if {$found != 1} {
-        error "the power report has $found sections for $state at $corner"
     }
     if {[llength $totals] != 1} {
         error "the power report has [llength $totals] totals for $state at $corner"
