@@ -41,13 +41,25 @@ build/xschem/%.spice: xschem/%.sch
 # reading it is never left without it by another make.
 layout: build/layout/gunsol_comparator_array.gds build/xschem/gunsol_comparator.spice \
 	build/layout/gunsol_frontend.gds build/xschem/gunsol_ladder.spice \
-	build/xschem/gunsol_preamp.spice build/xschem/gunsol_interp.spice
+	build/xschem/gunsol_preamp.spice build/xschem/gunsol_interp.spice \
+	build/layout/gunsol_frontend_merged.spice
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
 	@test -s $@ || { grep -i error $(@D)/$*.log; exit 1; }
+
+# The converter's benches simulate the frontend as Magic extracts it, with the parallel fingers of
+# each transistor merged into one device with m: the same nets, capacitors, widths and junctions,
+# at a third of the devices (doc/runtime.md). The frontend's own configuration keeps every finger.
+FRONTEND_SCHEMATICS := spice/gunsol_frontend.spice build/xschem/gunsol_ladder.spice \
+	build/xschem/gunsol_preamp.spice build/xschem/gunsol_interp.spice
+build/layout/gunsol_frontend_merged.spice: build/layout/gunsol_frontend.gds $(FRONTEND_SCHEMATICS) \
+	layout/merge_fingers.tcl signoff/gunsol_frontend.toml
+	signoff extract signoff/gunsol_frontend.toml gunsol_frontend > $(@D)/gunsol_frontend_extract.log 2>&1 \
+		|| { cat $(@D)/gunsol_frontend_extract.log; exit 1; }
+	tclsh layout/merge_fingers.tcl build/extracted/gunsol_frontend.spice $@
 
 # The frontend's picture has the array abutted above it: the frontend's top edge (y = 37.0 um) on
 # the array's bottom edge (y = -5.2 um), at the same x.
