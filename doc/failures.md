@@ -195,6 +195,15 @@ small" at the PD release at ss_cold and had not finished after 30 minutes at tt.
 up to 6%. Both comparator benches keep a 10 ps maximum step, which is within 0.07% of the 2 ps run
 and costs a third of it.
 
+**Drawn frontend tripled the converter benches.** Magic writes every finger of the interdigitated
+preamplifier pairs as a device of its own, 585 in all against 140 in the schematic, and the clean-clone
+CI of 220fcd8 took about an hour, over the 40-minute bound. layout/merge_fingers.tcl now merges the
+fingers that share model, nets, width and length into one device with m, keeping the sums of their
+junction areas, and the converter's benches read that netlist (186 devices, every capacitor kept).
+The frontend's own configuration keeps Magic's netlist. At tt the codes bench went from 253 to 129
+CPU seconds with the same 17 code transitions at the same times, and the frontend bench gave the
+same thresholds, gain and headroom (doc/runtime.md).
+
 ## Frontend layout
 
 **Array slowed by wide straps.** Metal 4 straps 4 um wide over all five rails of the array added 0.7
