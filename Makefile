@@ -6,7 +6,7 @@ VLNGGEN := $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists cosim layout layout-png plots plot-tools test clean
+.PHONY: all netlists cosim drawn layout layout-png plots plot-tools test clean
 
 all: netlists cosim layout
 
@@ -38,11 +38,13 @@ build/xschem/%.spice: xschem/%.sch
 
 # A Tcl error leaves no GDS behind. LVS compares each drawn block with the schematics below it,
 # so those netlists come along. A GDS is remade only when its script changes, so that a run
-# reading it is never left without it by another make.
-layout: build/layout/gunsol_comparator_array.gds build/xschem/gunsol_comparator.spice \
+# reading it is never left without it by another make. `drawn` makes the drawings alone, for
+# a layout that is meant to fail LVS; `layout` adds the merged netlist, which needs LVS to pass.
+drawn: build/layout/gunsol_comparator_array.gds build/xschem/gunsol_comparator.spice \
 	build/layout/gunsol_frontend.gds build/xschem/gunsol_ladder.spice \
-	build/xschem/gunsol_preamp.spice build/xschem/gunsol_interp.spice \
-	build/layout/gunsol_frontend_merged.spice
+	build/xschem/gunsol_preamp.spice build/xschem/gunsol_interp.spice
+
+layout: drawn build/layout/gunsol_frontend_merged.spice
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)

@@ -218,6 +218,13 @@ The via 3 pads were widened to 0.5 um, and midpoints 0 and 9, which have no lead
 ladder switch on patched the ladder schematic, which the converter stopped simulating once the
 frontend was drawn. They are now patches to the layout script, rebuilt with `make layout`.
 
+**Ladder faults refused by LVS.** Once the converter's benches read the merged netlist, which is made
+from `signoff extract` and so only from a layout that matches its schematic, the two ladder faults,
+which patched the layout alone, stopped in their build (clean-clone CI of ac1fda0), and so did the
+frontend's tap fault, whose build also made the merged netlist. Each ladder fault now patches the
+schematic and the layout alike, the slip that LVS cannot see, and the two faults that must fail LVS
+are built with `make drawn`, which draws the blocks without the merged netlist.
+
 **Bandwidth with the drawn wiring.** Preamplifier 5's bandwidth at tt fell from 628 to 492 MHz with
 the extracted wiring (470 MHz at ss_cold, against 400). The drawn frontend has every finger as its
 own device, 585 devices against 140, which roughly doubles the CPU time of every converter bench.

@@ -143,7 +143,8 @@ limit. At tt the schematic without wire estimates takes 0.674 ns and the extract
 Most of the difference is the 3.4 fF on DP and DN and the 7.5 fF on the latch outputs.
 
 The planted fault `tests/faults/array_clkc_leaf_missing.patch` stops the tree's leaf loop one short,
-so comparator 15 is never clocked, and LVS catches it.
+so comparator 15 is never clocked, and LVS catches it. Its build is `make drawn`, which draws the
+blocks without the merged netlist that needs LVS to pass.
 
 ## Frontend
 
@@ -237,6 +238,8 @@ device (nfet_01v8, W=2, L=0.5).
 
 The planted fault `tests/faults/frontend_taps_swapped.patch` exchanges r3 and r7 in the ladder's
 node list, so preamplifiers 3 and 7 take their references from each other's taps, and LVS catches it.
+It is built with `make drawn` too. The two ladder faults of signoff/gunsol.toml patch the ladder's
+schematic and the layout alike, so LVS passes and the converter's rows must catch them.
 
 The converter's benches simulate the extracted frontend, which is a listed cell of
 `signoff/gunsol.toml`. From `signoff sim signoff/gunsol.toml BENCH --corner CORNER -j 1`, against

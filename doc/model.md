@@ -110,7 +110,7 @@ agreement run applies.
 ## Planted fault
 
 tests/faults/ladder_segment_narrow.patch places ladder segment R6 with the 0.69 um res_high_po of the
-preamplifier loads. The thresholds then spread away from comparator 8, by up to 77 mV, and the model
+preamplifier loads, in the ladder's schematic and in the layout alike, so that LVS passes. The thresholds then spread away from comparator 8, by up to 77 mV, and the model
 bench read 17.45 dB at tt against the 22 dB of row sndr (a scratch copy of this tree with the patch
 applied, `make all`, then the model bench at tt). In the clean-clone CI run of commit 6e1a854,
 signoff's own fault run read 17.2 to 17.87 dB over the three corners and counted the fault caught.
