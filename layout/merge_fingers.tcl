@@ -7,6 +7,11 @@
 # length between the same two nets become one device with m set to their count. Source and
 # drain are swapped where a finger lies the other way round, and the junction areas and
 # perimeters are averaged, so their sums stay as extracted. Every other line is copied.
+#
+# The merged device also gets mult, the same count. The kit draws one mismatch sample for each
+# device, with a spread of slope / sqrt(w l mult), and multiplies nothing by mult, so a device
+# with m = mult = N has the spread of N fingers drawn apart. With m alone, the one draw would
+# carry the spread of a single finger over all N, sqrt(N) too wide.
 
 namespace eval merge_fingers {
     variable geometry {ad as pd ps}
@@ -91,7 +96,7 @@ proc merge_fingers::group_key {device} {
     set params [dict get $device params]
     set other {}
     foreach key [lsort [dict keys $params]] {
-        if {$key ni $geometry && $key ne "m"} {
+        if {$key ni $geometry && $key ni {m mult}} {
             lappend other $key [dict get $params $key]
         }
     }
@@ -173,6 +178,9 @@ proc merge_fingers::merge {text} {
         foreach device $devices {
             set params [dict get $device params]
             set multiplier [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+            if {[dict exists $params mult] && [dict get $params mult] != $multiplier} {
+                error "mult and m differ on [dict get $device name]"
+            }
             set count [expr {$count + $multiplier}]
             foreach key $geometry {
                 if {[dict exists $params $key]} {
@@ -183,6 +191,7 @@ proc merge_fingers::merge {text} {
         }
         set params [dict get $first params]
         dict unset params m
+        dict unset params mult
         foreach key $geometry {
             if {[dict exists $sums $key]} {
                 dict set params $key [format_number [expr {[dict get $sums $key] / double($count)}]]
@@ -194,7 +203,7 @@ proc merge_fingers::merge {text} {
             lappend words $key=$number
         }
         if {$count != 1} {
-            lappend words m=[format_number $count]
+            lappend words mult=[format_number $count] m=[format_number $count]
         }
         lappend text [join $words " "]
         incr merged [expr {[llength $devices] - 1}]

@@ -56,6 +56,28 @@ test merge-multiplier {a finger that already has m counts m times} -body {
     list [dict get $values m] [dict get $values ad] [dict get $values as]
 } -result {3 2.33333 2.33333}
 
+test merge-mult {the merged device has mult equal to m, for its mismatch spread} -body {
+    lassign [merge_fingers::merge [netlist "$forward\n$reversed\n[string map {X1 X3} $forward]"]] text count
+    set values [params [lindex [device_lines $text] 0]]
+    list $count [dict get $values mult] [dict get $values m]
+} -result {2 3 3}
+
+test merge-mult-counted {a finger with m = mult = 2 counts twice in both} -body {
+    lassign [merge_fingers::merge [netlist "$reversed\n$forward mult=2 m=2"]] text count
+    set values [params [lindex [device_lines $text] 0]]
+    list [dict get $values mult] [dict get $values m]
+} -result {3 3}
+
+test merge-mult-differs {a finger whose mult differs from its m fails} -body {
+    merge_fingers::merge [netlist "$forward mult=4 m=2\n$reversed"]
+} -returnCodes error -result {mult and m differ on X1}
+
+test merge-single-unchanged {a finger with no partner keeps no m or mult} -body {
+    lassign [merge_fingers::merge [netlist $forward]] text count
+    set values [params [lindex [device_lines $text] 0]]
+    list $count [dict exists $values m] [dict exists $values mult]
+} -result {0 0 0}
+
 test merge-apart {other gate, width, length, bulk or model stays apart} -body {
     set lines [list $forward \
         "X3 OUT INB TAIL VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=2 ps=6 w=6 l=0.5" \

@@ -204,6 +204,13 @@ The frontend's own configuration keeps Magic's netlist. At tt the codes bench we
 CPU seconds with the same 17 code transitions at the same times, and the frontend bench gave the
 same thresholds, gain and headroom (doc/runtime.md).
 
+**Merged fingers with one finger's mismatch.** The first merged netlist set only m on each merged
+device. The kit draws one mismatch sample for each device, with a spread of slope / sqrt(w l mult),
+and mult stayed 1, so an input device of eight fingers carried the threshold spread of one finger,
+sqrt(8) times that of eight fingers drawn apart, in every mismatch sample of the clean-clone CI run of
+ac1fda0. layout/merge_fingers.tcl now writes mult equal to m, which the kit uses for nothing but that
+spread.
+
 ## Frontend layout
 
 **Array slowed by wide straps.** Metal 4 straps 4 um wide over all five rails of the array added 0.7

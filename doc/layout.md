@@ -267,6 +267,16 @@ codes bench at tt went from 189 s to 396 s and that of the frontend bench (both 
 194 s to 481 s. The frontend bench's power-down transient now keeps the 100 ps maximum step, which
 is part of the latter.
 
+The converter's benches therefore read `build/layout/gunsol_frontend_merged.spice`, which `make
+layout` writes from the netlist of `signoff extract` with `layout/merge_fingers.tcl`: fingers with
+the same model, nets, width and length become one device with m and mult set to their count, and
+keep the sums of their junction areas and perimeters, so the frontend has 186 devices and every
+extracted capacitor. mult matters only for mismatch: the kit draws one sample a device with a
+spread of slope / sqrt(w l mult), so m = mult = N has the spread of N fingers drawn apart. At tt
+the codes bench took 129 CPU seconds against 253 with every finger (`signoff sim
+signoff/gunsol.toml codes --corner tt`), with the same code transitions at the same times.
+signoff/gunsol_frontend.toml still judges Magic's netlist with every finger.
+
 The headroom figure no longer reads each tail's Vdsat, because the extracted netlist has no device
 names to probe. The bench takes the lowest of the 22 tail voltages and subtracts the Vdsat of a
 replica tail outside the circuit, biased at NBIAS and at that voltage.
