@@ -245,8 +245,11 @@ second host. It found six more cases.
      - high
      - KLU and a 100 ps maximum step, kept finer where a figure moves (sine 20 ps, comparator
        benches 10 ps), and bias_start on Sparse. Each bench's minutes leave twice its CPU time on
-       the slower host.
-     - doc/runtime.md: before and after for every bench at tt and ss_cold, and the CI wall time.
+       the slower host. The converter's benches read the drawn frontend with its parallel fingers
+       merged into one device with m and mult.
+     - doc/runtime.md: before and after for every bench at tt and ss_cold, and the CI wall time,
+       34.9 minutes in the clean-clone run of d42024d, under the 40-minute bound and over the
+       25-minute aim.
    * - R23
      - T was loaded by one flop and the array's own wire, not by the route to the encoder.
      - high

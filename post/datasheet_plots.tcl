@@ -65,24 +65,40 @@ proc gunsol::plots::netlist {folder} {
     set handle [open $path]
     set lines [split [read $handle] \n]
     close $handle
-    set inside 0
-    set found 0
-    set schematic 0
+    # each drawn block, and the schematic subcircuits that it holds where it is not extracted
+    set blocks {gunsol_comparator_array {gunsol_comparator} gunsol_frontend {gunsol_ladder gunsol_preamp gunsol_interp}}
+    set inside ""
+    set found [dict create]
+    set schematic [dict create]
     foreach line $lines {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         if {[lindex $words 0] eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq "gunsol_comparator_array"}]
-            incr found $inside
+            set inside [expr {[dict exists $blocks [lindex $words 1]] ? [lindex $words 1] : ""}]
+            if {$inside ne ""} {
+                dict set found $inside 1
+            }
         } elseif {[lindex $words 0] eq ".ends"} {
-            set inside 0
-        } elseif {$inside && [string match x* [lindex $words 0]] && [lindex $words end] eq "gunsol_comparator"} {
-            set schematic 1
+            set inside ""
+        } elseif {$inside ne "" && [string match x* [lindex $words 0]] \
+                && [lindex $words end] in [dict get $blocks $inside]} {
+            dict set schematic $inside 1
         }
     }
-    if {!$found} {
-        fail "$path holds no gunsol_comparator_array"
+    foreach block [dict keys $blocks] {
+        if {![dict exists $found $block]} {
+            fail "$path holds no $block"
+        }
     }
-    return [expr {$schematic ? "schematic" : "extracted array"}]
+    set array [dict exists $schematic gunsol_comparator_array]
+    set frontend [dict exists $schematic gunsol_frontend]
+    if {$array && $frontend} {
+        return schematic
+    } elseif {$array} {
+        return "extracted frontend, schematic array"
+    } elseif {$frontend} {
+        return "extracted array, schematic frontend"
+    }
+    return "extracted frontend and array"
 }
 
 proc gunsol::plots::describe {folder} {

@@ -7,15 +7,41 @@ source [file join $root post datasheet_plots.tcl]
 source [file join $root tests records.tcl]
 set scratch [makeDirectory plot_runs]
 
-# Run folder RUN/spec/BENCH/FOLDER with a record and a cells.spice of the drawn array
+# Run folder RUN/spec/BENCH/FOLDER with a record and a cells.spice of the drawn array and frontend
 proc run_folder {run bench folder} {
     set path [file join $run spec $bench $folder]
     file mkdir $path
     set handle [open [file join $path cells.spice] w]
     puts $handle "* cells\n.subckt gunsol_comparator_array CP1 CN1 CLKC T1 VDDA VSSA VDDD VSSD"
     puts $handle "X0 a CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.2\nC0 CLKC VSSA 1.2f\n.ends"
+    puts $handle ".subckt gunsol_frontend INP INN REFP REFN PDA NBIAS CP1 CN1 VDDA VSSA"
+    puts $handle "X1 CP1 INP t VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 mult=8 m=8\n.ends"
     close $handle
     return $path
+}
+
+# cells.spice with the array and the frontend, each as a schematic instance or flat
+proc cells_folder {name array frontend} {
+    global scratch
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    set body {}
+    if {$array ne ""} {
+        lappend body ".subckt gunsol_comparator_array CP1 CN1 CLKC T1 VDDA VSSA VDDD VSSD"
+        lappend body [expr {$array eq "schematic"
+            ? "xcomp1 CP1 CN1 CLKC T1 VDDA VSSA VDDD VSSD gunsol_comparator"
+            : "X0 a CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.2"}] .ends
+    }
+    if {$frontend ne ""} {
+        lappend body ".subckt gunsol_frontend INP INN REFP REFN PDA NBIAS CP1 CN1 VDDA VSSA"
+        lappend body [expr {$frontend eq "schematic"
+            ? "xpre5 INP INN r5 r5 NBIAS CP1 CN1 VDDA VSSA gunsol_preamp"
+            : "X1 CP1 INP t VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 mult=8 m=8"}] .ends
+    }
+    set handle [open $folder/cells.spice w]
+    puts $handle [join $body \n]
+    close $handle
+    return $folder
 }
 
 proc copy_transitions {path {changes {}}} {
@@ -199,18 +225,26 @@ test transitions-garbled {a value that does not parse fails} -body {
 } -result 1
 
 # Netlist labels
-test netlist-extracted {flat devices in the array read as the extracted array} -body {
+test netlist-extracted {flat devices in the array and the frontend read as both extracted} -body {
     gunsol::plots::netlist $scratch/ramp_a/spec/ramp/tt_sample_1
-} -result {extracted array}
+} -result {extracted frontend and array}
 
-test netlist-schematic {comparator instances in the array read as the schematic} -body {
-    set folder [file join $scratch schematic_run]
-    file mkdir $folder
-    set handle [open $folder/cells.spice w]
-    puts $handle ".subckt gunsol_comparator_array CP1 CN1 CLKC T1 VDDA VSSA VDDD VSSD\nxcomp1 CP1 CN1 CLKC T1 VDDA VSSA VDDD VSSD gunsol_comparator\n.ends"
-    close $handle
-    gunsol::plots::netlist $folder
+test netlist-schematic {subcircuit instances in both blocks read as the schematic} -body {
+    gunsol::plots::netlist [cells_folder schematic_run schematic schematic]
 } -result schematic
+
+test netlist-schematic-frontend {a schematic frontend under an extracted array is named} -body {
+    gunsol::plots::netlist [cells_folder mixed_frontend extracted schematic]
+} -result {extracted array, schematic frontend}
+
+test netlist-schematic-array {a schematic array over an extracted frontend is named} -body {
+    gunsol::plots::netlist [cells_folder mixed_array schematic extracted]
+} -result {extracted frontend, schematic array}
+
+test netlist-no-frontend {cells.spice without the frontend fails} -body {
+    string match "*holds no gunsol_frontend*" \
+        [error_of {gunsol::plots::netlist [cells_folder no_frontend extracted ""]}]
+} -result 1
 
 test netlist-missing {a run folder without cells.spice fails} -body {
     file mkdir $scratch/no_cells

@@ -40,13 +40,13 @@ mismatch samples at each corner.
 | Row | Limit | Worst over corners and samples | Where | Netlist |
 |---|---|---|---|---|
 | Wrong codes at the 16 code centres | 0 | 0 | every corner | extracted |
-| DNL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.37 LSB | ss_cold | extracted |
-| INL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.28 LSB | tt and ff_hot | extracted |
-| DNL at 250 MS/s (stretch) | 0.5 LSB | 0.37 LSB | ss_cold | extracted |
+| DNL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.28 LSB | ss_cold | extracted |
+| INL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.35 LSB | ss_cold | extracted |
+| DNL at 250 MS/s (stretch) | 0.5 LSB | 0.28 LSB | ss_cold | extracted |
 | Largest sine error, 96.875 MHz, 64 codes | 1 LSB | 1 LSB | every corner | extracted |
 | Wake from zero bias to 16 correct codes, mismatch | 100 ns | 27.5 ns | ss_cold | extracted |
 | Wake with the release 0.2, 1.2 and 4.0 ns after CLK rises | 100 ns | 26.0 ns | ss_cold | extracted |
-| VDDA current in power-down, CLK running, settled | 5 uA | 0.59 uA | ff_hot | extracted |
+| VDDA current in power-down, CLK running, settled | 5 uA | 0.58 uA | ff_hot | extracted |
 | Current into REFP in power-down | 1 uA | 0.0002 uA | ff_hot | extracted |
 | VDDA power at 200 MS/s | 8 mW | 4.19 mW | tt | extracted |
 | Comparator resolve time at 5 mV, in the converter with clkgen | 2.0 ns | 1.88 ns | ss_cold | extracted array, estimated T route |
@@ -63,17 +63,12 @@ mismatch samples at each corner.
 | Router violations of the encoder | 0 | 0 | | routed encoder |
 | Test-mode words on TEST_SDO at a DC input, three frames | 0 wrong | 0 wrong | every corner | extracted |
 
-The table is from one run of `.ci/run` on a clean clone of commit 220fcd8. signoff/gunsol_array.toml
-and signoff/gunsol_frontend.toml ended SIGNOFF PASS with their layout faults caught, and 211 project
-tests passed. signoff/gunsol.toml ended SIGNOFF FAIL: at ff_hot the comparator trip search of the
-model and agreement benches found decisions that changed back over more than 1 mV under the 100 ps
-step, so rows sndr and model_agreement had no value there, the narrow-segment fault could not be
-judged, and the fault that holds the ladder switch on timed out in its pd runs under the old
-10-minute limit. The trip search now keeps a 10 ps step, and the model bench was rerun alone at the
-three corners (`signoff sim signoff/gunsol.toml model`): 25.86, 25.83 and 25.89 dB at tt, ss_cold
-and ff_hot, and the agreement bench likewise: 2.78, 2.48 and 1.70 mV. Every other row of the specification and of the project's own was met in that run.
-doc/datasheet.md gives every row at every corner, and doc/runtime.md the run time, which is about
-an hour on this host and is listed in signoff/pending.
+The table is from one run of `.ci/run` on a clean clone of commit d42024d, which ended SIGNOFF PASS
+on all three configurations, every planted fault caught, and 228 project tests passed. The converter's
+benches read the extracted frontend with the parallel fingers of each transistor merged into one
+device (doc/layout.md). doc/datasheet.md gives every row at every corner, and doc/runtime.md the run
+time: 34.9 minutes on this host, under the 40-minute bound and over the 25-minute aim, which
+signoff/pending lists.
 
 Outside CI, `make crossings` ran each block's shortest bench at the other pairings of process,
 supply, temperature, input common mode and passives (doc/crossings.md), and `make mismatch` ran 30

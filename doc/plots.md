@@ -11,9 +11,7 @@ The plots in doc/ are drawn by post/datasheet_plots.tcl with gnuplot (Debian pac
 
 `make plots` reads build/signoff/gunsol, where `signoff run signoff/gunsol.toml` leaves its runs. PLOT_RUN names another run, a plot can take its own (LINEARITY_RUN, SINE_RUN, WAKE_RUN, TRANSITIONS_RUN), and PLOTS picks the plots. A missing run folder or record stops the script with a message.
 
-The ramp, sine and wake PNGs now in doc/ were drawn by `make plots` inside the clean-clone run of
-`.ci/run` on commit 220fcd8, from its `signoff run signoff/gunsol.toml`, and copied here. They come
-from transistors with the extracted frontend and array. In that run the agreement bench gave no
-record at ff_hot, so `make plots` stopped there, and model_transitions.png was drawn afterwards by
-`make plots PLOTS=transitions TRANSITIONS_RUN=build/try/agreement` from a run of `signoff sim
-signoff/gunsol.toml agreement` at the three corners with the trip search at a 10 ps step.
+The four PNGs now in doc/ were drawn by `make plots` from the run folders of the clean-clone run of
+`.ci/run` on commit d42024d, copied into build/signoff/gunsol of this tree, after the plots' titles
+learnt to name the frontend's netlist as well as the array's. They come from transistors with the
+extracted frontend and array, and the agreement's transitions from the model and those transistors.

@@ -40,30 +40,46 @@ rewritten to enter power-down from operation.
 
 ## CI
 
-The drawn frontend made every converter bench about three times as costly again, because its
+The drawn frontend made every converter bench about three times as costly again, because Magic's
 extraction holds 585 devices (every finger of a preamplifier pair on its own) against 140 in the
-schematic, with their wiring capacitance. These CPU seconds a run come from the clean-clone
-`.ci/run` on commit 220fcd8 (extracted frontend and array, this host, eight runs at a time):
+schematic, with their wiring capacitance. The converter's benches now read the same extraction with
+the parallel fingers of each transistor merged into one device with m and mult (186 devices, every
+capacitor kept, doc/layout.md). Both columns come from a clean-clone `.ci/run` on this 8-core host,
+eight runs at a time: before, commit 220fcd8 with every finger; after, commit d42024d with the
+merged fingers. The after column is each ngspice process's user and system time, read from /proc
+every 2 s during the run; the before column is the one this file gave for the run of 220fcd8.
 
-| Bench | Runs | CPU s a run | minutes |
-|---|---|---|---|
-| ramp, 200 MS/s, mismatch | 9 | 607 to 702 | 75 |
-| ramp, 250 MS/s, mismatch (stretch) | 9 | 293 to 601 | 75 |
-| agreement (block runs, transistor ramp, model ramp) | 3 | 111 to 206 for the frontend, 534 to 598 for the ramp | 90 |
-| pd | 2 | 501 to 541 | 55 |
-| sine | 3 | 340 to 412 | 45 |
-| frontend | 4 | 154 to 235 | 25 |
-| codes | 3 | 196 to 218 | 25 |
-| model (block runs and the model's sine) | 3 | 120 to 184 for the frontend, under 10 for each staircase | 25 |
-| testmode | 3 | 152 to 171 | 20 |
-| wake, mismatch, and wake_phase | 9 and 9 | 57 to 120, and 90 to 161 | 20 |
-| bias_start | 3 | 135 to 148 | 15 |
-| comparator | 4 | 22 to 27 | 5 |
+| Bench | Runs | CPU s a run, every finger (220fcd8) | CPU s a run, merged (d42024d) | minutes |
+|---|---|---|---|---|
+| ramp, 200 MS/s, mismatch | 9 | 607 to 702 | 272 to 397 | 75 |
+| ramp, 250 MS/s, mismatch (stretch) | 9 | 293 to 601 | 241 to 329 | 75 |
+| agreement (block runs, transistor ramp) | 3 | 111 to 206 for the frontend, 534 to 598 for the ramp | 65 to 106 for the frontend, 276 to 364 for the ramp | 90 |
+| pd | 2 | 501 to 541 | 289 to 311 | 55 |
+| sine | 3 | 340 to 412 | 208 to 252 | 45 |
+| frontend | 4 | 154 to 235 | 188 to 256 | 30 |
+| codes | 3 | 196 to 218 | 94 to 152 | 25 |
+| model (block runs) | 3 | 120 to 184 for the frontend | 64 to 117 for the frontend, 22 to 41 for each other run | 25 |
+| testmode | 3 | 152 to 171 | 55 to 63 | 20 |
+| wake, mismatch, and wake_phase | 9 and 9 | 57 to 120, and 90 to 161 | 48 to 90, and 53 to 86 | 20 |
+| bias_start | 3 | 135 to 148 | 36 to 38 | 15 |
+| comparator | 4 | 22 to 27 | 23 to 41 | 5 |
 
-The spec check of signoff/gunsol.toml took 2,770 s of wall time and 23,200 CPU seconds, so the
-whole `.ci/run` took about an hour on this host, over the 25-minute aim and the 40-minute bound.
-On a host three times slower per core the same run would need about 70,000 CPU seconds, which does
-not fit CI's 120 minutes on 8 cores, although every bench's time-out leaves it room. This is
-listed in signoff/pending. The frontend's extraction is the first place to cut: merging the
-parallel fingers of each device after LVS, or simulating the frontend's capacitances on its
-schematic devices, would bring the converter benches back near the figures of the table above.
+The frontend bench did not get cheaper in this run, and why was not looked into. Its `minutes`
+went from 25 to 30, so that its longest run, 256 s, still has twice its time on a host three times
+slower.
+
+In the run of d42024d the spec check of signoff/gunsol.toml took 1,548 s of wall time and its fault
+check 339 s, the array's and the frontend's configurations about 40 and 75 s, and the whole `.ci/run`
+34.9 minutes (2,091 s from the clone to the last test), against 2,770 s for the spec check alone
+and about an hour in the run of 220fcd8. ngspice used 13,100 CPU seconds in all, 11,900 of them
+in the spec check, which kept the eight cores busy for its whole length. That is under the
+40-minute bound and over the 25-minute aim; the aim stays in signoff/pending. On a host three times
+slower per core the same run would need about 39,000 CPU seconds, about 85 minutes of simulation
+on eight cores, and every bench's time-out leaves twice its run there.
+
+Merging reached the same figures where no mismatch enters: at tt the codes bench gave the same 17
+code transitions at the same times, and the frontend bench the threshold error, gain, bandwidth and
+headroom that doc/layout.md gives with every finger, to the digits given there.
+The ramp and wake figures with mismatch moved, because a merged device takes one mismatch draw
+where its fingers took one each, with the same spread; the datasheet's rows are from the run of
+d42024d.
