@@ -155,9 +155,10 @@ the benches did not show, although that circuit met every transistor row on the 
        drives NBIAS from gunsol_pdshift and gunsol_bias and loads the outputs with the comparator array.
      - Rows frontend_gain, frontend_bandwidth, frontend_headroom and frontend_thresholds on that
        bench at every corner, and the gain at the crossings (doc/crossings.md). In the clean-clone
-       CI run the gain reads 8.30 dB at ss_cold, 9.03 dB at tt and 9.78 dB at ff_hot, and `make
-       crossings` gives 8.24 to 9.90 dB over VCM 1.05 and 1.15 V, the temperature and supply
-       crossings and the passives (schematic, with the extracted array as load).
+       CI run of d42024d the gain reads 8.28 dB at ss_cold, 9.12 dB at tt and 9.92 dB at ff_hot,
+       and `make crossings` on 53c8070 gives 8.22 to 10.04 dB over VCM 1.05 and 1.15 V, the
+       temperature and supply crossings and the passives, 0.04 dB over the budget at ff_hot with
+       high resistors, which is listed (extracted frontend and array).
    * - R16
      - The ladder switch's n-well was on VDDA with its source on REFP, so whenever VDDA ramped or
        dipped below REFP the junction conducted. REFP sourced 12.8 mA at VDDA = 0 on the 10 us ramp.
@@ -200,8 +201,9 @@ the benches did not show, although that circuit met every transistor row on the 
      - M18 is W=2 L=0.2 and recharges DLY within 5 ns of PD at ss_cold, so the kick fires after any
        sleep.
      - bias_start's short-sleep run (the bias with the frontend as load, running and settled, PD
-       high for 10 ns), row bias_short_sleep at ss_cold: -2.50 mV against +-3 mV (CI run,
-       schematic). At ss and 125 C the figure reads -13.7 mV, which is listed (doc/crossings.md). It
+       high for 10 ns), row bias_short_sleep at ss_cold: -2.73 mV against +-3 mV (CI run of
+       d42024d, bias schematic with the extracted frontend as load). At ss and 125 C the figure reads -14.9 mV with the extracted frontend as load
+       (make crossings on 53c8070), which is listed (doc/crossings.md). It
        runs the bias and frontend and not the whole converter, whose wake after a 40 ns sleep is the
        wake bench.
 
@@ -267,8 +269,10 @@ second host. It found six more cases.
        128-cycle windows, the first 128 cycles after the entry. The worse window is judged and the
        two must agree within 0.05 uA.
      - Rows pd_current, pd_reference, pd_settled, frontend_pd_current and frontend_pd_settled.
-       At ff, 125 C, VDDA 1.62 V and VCM 1.15 V the pd bench read 0.484 and 0.497 uA at VDDD 1.62
-       and 1.98 V, and the frontend bench 0.600 uA (schematic frontend, before it was drawn).
+       At ff, 125 C, VDDA 1.62 V and VCM 1.15 V the pd bench read 0.533 and 0.542 uA at VDDD 1.62
+       and 1.98 V, 0.149 uA into REFP, and the frontend bench 0.639 uA (pd and frontend benches
+       alone at that condition, extracted frontend and array; 0.484, 0.497 and 0.600 uA before
+       the frontend was drawn).
    * - R25
      - The wake bench released PD only at a falling CLK edge.
      - medium

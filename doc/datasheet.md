@@ -168,17 +168,18 @@ percent. VDDA and REFP are given apart, because the chip's reference supplies RE
 |---|---|---|---|---|
 | ff_hot (1.98 V, 125 C) | 1.62 V | 0.556, 0.509 uA | 0.00021, 0.00021 uA | CI run above, extracted frontend and array |
 | ff_hot (1.98 V, 125 C) | 1.98 V | 0.583, 0.540 uA | 0.00021, 0.00021 uA | CI run above, extracted frontend and array |
-| ff, 125 C, VDDA 1.62 V, VCM 1.15 V | 1.62 V | 0.484, 0.457 uA | 0.147, 0.147 uA | pd bench alone, schematic frontend, before it was drawn |
-| ff, 125 C, VDDA 1.62 V, VCM 1.15 V | 1.98 V | 0.497, 0.466 uA | 0.147, 0.147 uA | pd bench alone, schematic frontend, before it was drawn |
+| ff, 125 C, VDDA 1.62 V, VCM 1.15 V | 1.62 V | 0.533, 0.485 uA | 0.149, 0.149 uA | pd bench alone, extracted frontend and array |
+| ff, 125 C, VDDA 1.62 V, VCM 1.15 V | 1.98 V | 0.542, 0.497 uA | 0.149, 0.149 uA | pd bench alone, extracted frontend and array |
 
 In power-down the ladder switch is open. Its gate sits at VDDA, 0.63 V above REFP at ff_hot but
 only 0.22 V above it at VDDA 1.62 V and VCM 1.15 V (REFP at 1.40 V), where the wide, minimum-length
 switch passes 0.15 uA from the reference into the ladder. The frontend bench enters power-down
 from operation in the same way, and the frontend and bias together (VDDA and REFP) draw 0.072 uA at
 tt, 0.058 uA at ss_cold and 0.522 uA at ff_hot in the CI run above (extracted frontend and array).
-The figures at ff, 125 C, VDDA 1.62 V and VCM 1.15 V, 0.600 uA for the frontend and the last two
-rows of the table, come from runs of the two benches alone, on transistors with the extracted
-comparator array and the frontend's schematic, before the frontend was drawn. In power-down
+At ff, 125 C, VDDA 1.62 V and VCM 1.15 V they draw 0.639 uA, and that figure and the last two rows
+of the table come from runs of the two benches alone at that condition (`signoff sim
+signoff/gunsol.toml pd --corner ff_hot --at vdd=1.62 --at vcm=1.15`, and the same for the frontend
+bench), on the extracted frontend and array. In power-down
 the VDDD current of the analog blocks (pdshift and the comparators' output stages) is not printed
 by any bench; the encoder's share is given under Power.
 

@@ -236,6 +236,14 @@ are built with `make drawn`, which draws the blocks without the merged netlist.
 the extracted wiring (470 MHz at ss_cold, against 400). The drawn frontend has every finger as its
 own device, 585 devices against 140, which roughly doubles the CPU time of every converter bench.
 
+**Drawn frontend at the hot crossings.** `make crossings` on the extracted frontend (53c8070) found
+the bandwidth at 388 MHz at ss and 125 C and at 396 MHz at ff_hot with high resistors, against the
+400 MHz budget, and the gain at 10.04 dB against 10 dB at the latter. The schematic had read 498 and
+519 MHz there: the drawn wiring adds about a fifth to the output pole, and high load resistance and
+heat raise gm x RL and lower that pole together. The converter's rows hold at both crossings. No fix
+yet: a lower load with a wider input pair would trade gain at ss_cold for bandwidth, and is listed
+in signoff/pending.
+
 ## T route
 
 **Falling T too slow with the route load.** With 40 um of estimated route and the capture flop on
