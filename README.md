@@ -72,8 +72,11 @@ signoff/pending lists.
 
 Outside CI, `make crossings` ran each block's shortest bench at the other pairings of process,
 supply, temperature, input common mode and passives (doc/crossings.md), and `make mismatch` ran 30
-ramp samples and 10 wake samples at tt (doc/mismatch.md). Both ran before the frontend was drawn
-and have not been rerun since, which signoff/pending lists. With the budget's full 1.5 pF on NBIAS,
+ramp samples and 10 wake samples at tt (doc/mismatch.md), both on commit 53c8070 with the extracted
+frontend and array. Every converter row held at every crossing, and the worst of the 30 ramp samples
+read 0.27 LSB of DNL and 0.28 LSB of INL. The frontend's gain and bandwidth budgets, the tail headroom
+of the dummy preamplifiers and the bias's NBIAS settling miss at some crossings, which
+signoff/pending lists. With the budget's full 1.5 pF on NBIAS,
 NBIAS was 2.2 mV off at tt and 2.5 mV off at ff_hot 35 ns after release, against 3 mV (a copy of the
 bias_start deck with the extra load, run outside signoff and not kept, schematic).
 

@@ -258,15 +258,19 @@ garbled line) is rejected. The record format and the procedure's checks are in d
 
 The rows above hold at the three corners. Each block's shortest bench was also run outside CI where
 the ranges cross (ss at 125 C, ff at -40 C and 1.62 V, VDDA and VDDD 0.36 V apart, VCM at 1.05 and
-1.15 V, and resistors against transistors), and these figures were missed there, on the schematic
-with the extracted array as load:
+1.15 V, and resistors against transistors), with `make crossings` on commit 53c8070 with the
+extracted frontend and array and the bias's schematic (doc/crossings.md). Every converter row held
+there, and these budgets were missed:
 
-- NBIAS is 13.1 mV below its settled value 35 ns after release at ss and 125 C (13.7 mV after a
-  10 ns sleep), against a 3 mV budget. The wake still reads 22.5 to 27.5 ns there.
-- The dummy preamplifiers' tails keep less than 50 mV of Vds - Vdsat at VCM 1.05 V at every corner
-  but ss_cold, while thresholds, gain and codes hold.
+- NBIAS is 14.4 mV below its settled value 35 ns after release at ss and 125 C (14.9 mV after a
+  10 ns sleep), against a 3 mV budget. The wake still reads 27.5 ns there.
+- The dummy preamplifiers' tails keep less than 50 mV of Vds - Vdsat at VCM 1.05 V at most
+  crossings (down to -11.1 mV at ff_hot), while thresholds, gain and codes hold.
+- The frontend's bandwidth reads 388 MHz at ss and 125 C and 396 MHz at ff_hot with high resistors,
+  against 400 MHz, and its gain 10.04 dB against 10 dB at the latter, with no wrong code.
 
 At the corners themselves the bias draws 87 uA at ff_hot against its 60 uA budget, which the power
-figures above include. The array's supply rails are metal 1 only and their IR drop has not been
-checked, because the extraction is capacitance only. The model leaves out comparator noise, metastability, aperture
-error and kickback.
+figures above include. The supply straps of the array and the frontend were sized by hand for under
+5 mV of drop at ff_hot (doc/layout.md); the extraction is capacitance only, so no simulation checks
+that drop. Each T is loaded by an estimated route to the encoder, because the macro is not
+assembled. The model leaves out comparator noise, metastability, aperture error and kickback.

@@ -1,10 +1,13 @@
 # Mismatch
 
 The DNL, INL and wake rows of CI run three fixed-seed mismatch samples at every corner. Thirty
-samples of the ramp and ten of the wake were run once at tt, outside CI, with `make mismatch`, to
-see how far the worst die sits from the limits. Both runs are on the schematic of every block but
-the comparator array, which is simulated from its extracted layout, and every sample draws the
-kit's device mismatch with its own fixed seed (samples 1 to 30 and 1 to 10 of signoff's seeds).
+samples of the ramp and ten of the wake were run once at tt, outside CI, with `make mismatch` on
+commit 53c8070, to see how far the worst die sits from the limits. Both runs simulate the frontend
+and the comparator array from their extracted layouts, the frontend with its parallel fingers merged
+into devices with m and mult as in CI, and the bias, pdshift and clkgen from their schematics. Every
+sample draws the kit's device mismatch with its own fixed seed (samples 1 to 30 and 1 to 10 of
+signoff's seeds), so samples 1 to 3 are those of CI at tt. The run before the frontend was drawn is
+superseded by this one.
 
 ## Ramp at 200 MS/s
 
@@ -13,47 +16,47 @@ to 15 (build/mismatch/ramp/spec/values.csv):
 
 | Sample | DNL | INL |
 |---|---|---|
-| 1 | 0.173 | 0.154 |
-| 2 | 0.279 | 0.265 |
-| 3 | 0.215 | 0.137 |
-| 4 | 0.267 | 0.226 |
-| 5 | 0.182 | 0.173 |
-| 6 | 0.193 | 0.152 |
-| 7 | 0.145 | 0.164 |
-| 8 | 0.236 | 0.182 |
-| 9 | 0.261 | 0.351 |
-| 10 | 0.204 | 0.226 |
-| 11 | 0.184 | 0.135 |
-| 12 | 0.165 | 0.165 |
-| 13 | 0.247 | 0.220 |
-| 14 | 0.169 | 0.187 |
-| 15 | 0.135 | 0.153 |
-| 16 | 0.198 | 0.220 |
-| 17 | 0.204 | 0.208 |
-| 18 | 0.193 | 0.193 |
-| 19 | 0.240 | 0.181 |
-| 20 | 0.247 | 0.193 |
-| 21 | 0.240 | 0.172 |
-| 22 | 0.169 | 0.210 |
-| 23 | 0.180 | 0.144 |
-| 24 | 0.176 | 0.140 |
-| 25 | 0.198 | 0.180 |
-| 26 | 0.173 | 0.218 |
-| 27 | 0.209 | 0.218 |
-| 28 | 0.182 | 0.240 |
-| 29 | 0.256 | 0.148 |
-| 30 | 0.209 | 0.173 |
+| 1 | 0.204 | 0.199 |
+| 2 | 0.229 | 0.284 |
+| 3 | 0.243 | 0.126 |
+| 4 | 0.250 | 0.250 |
+| 5 | 0.169 | 0.169 |
+| 6 | 0.204 | 0.172 |
+| 7 | 0.180 | 0.225 |
+| 8 | 0.243 | 0.225 |
+| 9 | 0.191 | 0.169 |
+| 10 | 0.209 | 0.245 |
+| 11 | 0.204 | 0.235 |
+| 12 | 0.169 | 0.155 |
+| 13 | 0.267 | 0.249 |
+| 14 | 0.135 | 0.171 |
+| 15 | 0.256 | 0.238 |
+| 16 | 0.109 | 0.118 |
+| 17 | 0.256 | 0.269 |
+| 18 | 0.267 | 0.199 |
+| 19 | 0.145 | 0.182 |
+| 20 | 0.176 | 0.163 |
+| 21 | 0.113 | 0.199 |
+| 22 | 0.169 | 0.205 |
+| 23 | 0.169 | 0.269 |
+| 24 | 0.267 | 0.240 |
+| 25 | 0.193 | 0.260 |
+| 26 | 0.253 | 0.200 |
+| 27 | 0.273 | 0.200 |
+| 28 | 0.180 | 0.162 |
+| 29 | 0.267 | 0.176 |
+| 30 | 0.130 | 0.148 |
 
 | Figure | Mean | Sigma | Worst | Limit | Worst from the limit |
 |---|---|---|---|---|---|
-| DNL | 0.204 LSB | 0.037 LSB | 0.279 LSB (sample 2) | 0.5 LSB | 5.97 sigma |
-| INL | 0.191 LSB | 0.045 LSB | 0.351 LSB (sample 9) | 0.5 LSB | 3.28 sigma |
+| DNL | 0.204 LSB | 0.050 LSB | 0.273 LSB (sample 27) | 0.5 LSB | 4.55 sigma |
+| INL | 0.204 LSB | 0.044 LSB | 0.284 LSB (sample 2) | 0.5 LSB | 4.88 sigma |
 
-The mean sits 8.0 sigma below the DNL limit and 6.8 sigma below the INL limit. Each sample's
+The mean sits 5.9 sigma below the DNL limit and 6.7 sigma below the INL limit. Each sample's
 figure is the largest of its fifteen transitions, so the mean is well above zero and the sigma is
-that of the worst transition of a die, not of one transition. The INL's worst sample is the one outlier of the set, which is why its distance from the
-limit in sigmas is much smaller than that of its mean. Thirty samples cannot show a tail, so these
-figures say that no sample came near the limit, not what the yield is.
+that of the worst transition of a die, not of one transition. Each transition is placed on a
+3.125 mV step of the ramp, so the figures take few values and several samples share one. Thirty samples cannot
+show a tail, so these figures say that no sample came near the limit, not what the yield is.
 
 ## Wake
 
@@ -80,4 +83,6 @@ the 100 ns limit. The figure moves in whole clock periods, because the first cor
 appear at a sampling edge, and in every sample the first correct code came from the same edge, so
 the mismatch never cost a cycle here. A sigma of zero means
 the distance from the limit cannot be given in sigmas. The settled NBIAS spreads from 895 to 933 mV
-(a sigma of 11.8 mV) with the mismatch of the bias and its diode.
+(a sigma of 11.8 mV) with the mismatch of the bias and its diode. Both columns read the same, to
+the digits given, as in the run made before the frontend was drawn, because the bias is still its
+schematic and the frontend loads NBIAS only with gates.
