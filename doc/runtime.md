@@ -63,6 +63,8 @@ every 2 s during the run; the before column is the one this file gave for the ru
 | wake, mismatch, and wake_phase | 9 and 9 | 57 to 120, and 90 to 161 | 48 to 90, and 53 to 86 | 20 |
 | bias_start | 3 | 135 to 148 | 36 to 38 | 15 |
 | comparator | 4 | 22 to 27 | 23 to 41 | 5 |
+| array comparator (signoff/gunsol_array.toml) | 3 | | 15 to 17 | 5 |
+| frontend_alone (signoff/gunsol_frontend.toml) | 3 | | 42 to 52 (every finger) | 10 |
 
 The frontend bench did not get cheaper in this run, and why was not looked into. Its `minutes`
 went from 25 to 30, so that its longest run, 256 s, still has twice its time on a host three times
