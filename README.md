@@ -67,8 +67,8 @@ The table is from one run of `.ci/run` on a clean clone of commit d42024d, which
 on all three configurations, every planted fault caught, and 228 project tests passed. The converter's
 benches read the extracted frontend with the parallel fingers of each transistor merged into one
 device (doc/layout.md). doc/datasheet.md gives every row at every corner, and doc/runtime.md the run
-time: 34.9 minutes on this host, under the 40-minute bound and over the 25-minute aim, which
-signoff/pending lists.
+time: 34.9 minutes on this host, and 30.2 minutes with the same figures in a later clean-clone run
+of 3bf4bd5, under the 40-minute bound and over the 25-minute aim, which signoff/pending lists.
 
 Outside CI, `make crossings` ran each block's shortest bench at the other pairings of process,
 supply, temperature, input common mode and passives (doc/crossings.md), and `make mismatch` ran 30

@@ -75,7 +75,10 @@ check 339 s, the array's and the frontend's configurations about 40 and 75 s, an
 34.9 minutes (2,091 s from the clone to the last test), against 2,770 s for the spec check alone
 and about an hour in the run of 220fcd8. ngspice used 13,100 CPU seconds in all, 11,900 of them
 in the spec check, which kept the eight cores busy for its whole length. That is under the
-40-minute bound and over the 25-minute aim; the aim stays in signoff/pending. On a host three times
+40-minute bound and over the 25-minute aim; the aim stays in signoff/pending. A later clean-clone
+run of 3bf4bd5, with only documents, plot titles and time-outs changed, took 30.2 minutes (1,810 s;
+spec check 1,345 s, faults 290 s) without the CPU reading, and gave every figure of values.csv
+identical. On a host three times
 slower per core the same run would need about 39,000 CPU seconds, about 85 minutes of simulation
 on eight cores, and every bench's time-out leaves twice its run there.
 
