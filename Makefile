@@ -53,7 +53,7 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { grep -i error $(@D)/$*.log; exit 1; }
 
 # The converter's benches simulate the frontend as Magic extracts it, with the parallel fingers of
-# each transistor merged into one device with m: the same nets, capacitors, widths and junctions,
+# each transistor merged into one device with m and mult: the same nets, capacitors, widths and junctions,
 # at a third of the devices (doc/runtime.md). The frontend's own configuration keeps every finger.
 FRONTEND_SCHEMATICS := spice/gunsol_frontend.spice build/xschem/gunsol_ladder.spice \
 	build/xschem/gunsol_preamp.spice build/xschem/gunsol_interp.spice

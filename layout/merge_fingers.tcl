@@ -1,4 +1,4 @@
-# Parallel fingers of an extracted netlist merged into one device with m, for simulation
+# Parallel fingers of an extracted netlist merged into one device with m and mult, for simulation
 #
 #   tclsh layout/merge_fingers.tcl IN.spice OUT.spice
 #
@@ -113,7 +113,6 @@ proc merge_fingers::merge {text} {
     variable geometry
     set out {}
     set groups [dict create]
-    set order {}
     set in_subckt 0
     set seen_subckt 0
     foreach line [logical_lines $text] {

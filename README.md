@@ -80,8 +80,9 @@ signoff/pending lists. With the budget's full 1.5 pF on NBIAS,
 NBIAS was 2.2 mV off at tt and 2.5 mV off at ff_hot 35 ns after release, against 3 mV (a copy of the
 bias_start deck with the extra load, run outside signoff and not kept, schematic).
 
-The ladder draws 90 to 111 uA from the reference (REFP to REFN) in conversion over the corners,
-which the datasheet lists apart from VDDA.
+The ladder draws 90 to 111 uA from the reference (REFP to REFN) in conversion over the corners
+(row reference_current of the same CI run of d42024d, extracted frontend and array), which the
+datasheet lists apart from VDDA.
 
 ## Use
 
@@ -115,7 +116,7 @@ runs `make test`.
 Two longer runs stay out of CI and are recorded in doc/: `make crossings` runs each block's
 shortest bench where the specification's ranges cross (doc/crossings.md), and `make mismatch`
 runs the ramp with 30 fixed-seed mismatch samples and the wake with 10 at tt (doc/mismatch.md).
-Both were last run before the frontend was drawn. `make tester-ramp` runs a test-mode ramp of the
+Both were last run on commit 53c8070, with the extracted frontend and array. `make tester-ramp` runs a test-mode ramp of the
 transistor converter through trip points 5 and 6, as drawn and with comparator 5 planted 70 mV late,
 through signoff/extra/testmode_ramp.toml, and reads both records with the tester (doc/tester.md).
 `make layout-png` redraws the pictures of the array and the frontend in doc/ from their GDS.
