@@ -44,7 +44,7 @@ drawn: build/layout/gunsol_comparator_array.gds build/xschem/gunsol_comparator.s
 	build/layout/gunsol_frontend.gds build/xschem/gunsol_ladder.spice \
 	build/xschem/gunsol_preamp.spice build/xschem/gunsol_interp.spice
 
-layout: drawn build/layout/gunsol_frontend_merged.spice
+layout: drawn build/layout/gunsol_frontend_merged.spice build/layout/gunsol_comparator_array_extracted.spice
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
@@ -62,6 +62,14 @@ build/layout/gunsol_frontend_merged.spice: build/layout/gunsol_frontend.gds $(FR
 	signoff extract signoff/gunsol_frontend.toml gunsol_frontend > $(@D)/gunsol_frontend_extract.log 2>&1 \
 		|| { cat $(@D)/gunsol_frontend_extract.log; exit 1; }
 	tclsh layout/merge_fingers.tcl build/extracted/gunsol_frontend.spice $@
+
+# The clock generator's own bench loads CLKC with the array as Magic extracts it
+ARRAY_SCHEMATICS := spice/gunsol_comparator_array.spice build/xschem/gunsol_comparator.spice
+build/layout/gunsol_comparator_array_extracted.spice: build/layout/gunsol_comparator_array.gds $(ARRAY_SCHEMATICS) \
+	signoff/gunsol_array.toml
+	signoff extract signoff/gunsol_array.toml gunsol_comparator_array > $(@D)/gunsol_comparator_array_extract.log 2>&1 \
+		|| { cat $(@D)/gunsol_comparator_array_extract.log; exit 1; }
+	cp build/extracted/gunsol_comparator_array.spice $@
 
 # The frontend's picture has the array abutted above it: the frontend's top edge (y = 37.0 um) on
 # the array's bottom edge (y = -5.2 um), at the same x.
