@@ -37,8 +37,9 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # A Tcl error leaves no GDS behind. LVS compares each drawn block with the schematics below it,
-# so those netlists come along. A GDS is remade only when its script changes, so that a run
-# reading it is never left without it by another make. `drawn` makes the drawings alone, for
+# so those netlists come along. A GDS is remade only when its script or the shared primitives
+# change, so that a run reading it is never left without it by another make. `drawn` makes the
+# drawings alone, for
 # a layout that is meant to fail LVS; `layout` adds the merged netlist, which needs LVS to pass.
 drawn: build/layout/gunsol_comparator_array.gds build/xschem/gunsol_comparator.spice \
 	build/layout/gunsol_frontend.gds build/xschem/gunsol_ladder.spice \
@@ -46,7 +47,7 @@ drawn: build/layout/gunsol_comparator_array.gds build/xschem/gunsol_comparator.s
 
 layout: drawn build/layout/gunsol_frontend_merged.spice build/layout/gunsol_comparator_array_extracted.spice
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1

@@ -1,92 +1,18 @@
 # Gunsol comparator array: one comparator unit, placed fifteen times between two end dummies
 
-snap internal
-box 0 0 1um 1um
-set grid [lindex [box values] 2]
+source layout/draw.tcl
 
-proc i {um} { return [expr {round($um * $::grid)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc centred {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-# Every metal shape of the unit is recorded with its net, so that two nets drawn too close stop the
-# script here instead of reaching LVS as a short.
-set shapes {}
-set spacing {m1 0.14 m2 0.14 m3 0.3 m4 0.3}
-
-proc shape {layer net x1 y1 x2 y2} {
-    lappend ::shapes [list $layer $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
-    if {$layer ne "m1-device"} { rect $layer $x1 $y1 $x2 $y2 }
-}
-
-proc check_shapes {} {
-    set count [llength $::shapes]
-    for {set a 0} {$a < $count} {incr a} {
-        lassign [lindex $::shapes $a] layer_a net_a ax1 ay1 ax2 ay2
-        set layer_a [lindex [split $layer_a -] 0]
-        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
-            lassign [lindex $::shapes $b] layer_b net_b bx1 by1 bx2 by2
-            set layer_b [lindex [split $layer_b -] 0]
-            if {$layer_a ne $layer_b || $net_a eq $net_b} continue
-            set gap [dict get $::spacing $layer_a]
-            if {$ax1 < $bx2 + $gap - 1e-6 && $bx1 < $ax2 + $gap - 1e-6 &&
-                $ay1 < $by2 + $gap - 1e-6 && $by1 < $ay2 + $gap - 1e-6} {
-                error "$layer_a: $net_a ($ax1 $ay1 $ax2 $ay2) too close to $net_b ($bx1 $by1 $bx2 $by2)"
-            }
-        }
-    }
-}
-
-# Vias with their metal pads. A via on a gate contact takes its wider enclosure across the gate,
-# where the contact is already wide, and not towards the diffusion.
-proc via1 {net x y {across 0}} {
-    set w [expr {$across ? 0.16 : 0.13}]
-    set h [expr {$across ? 0.13 : 0.16}]
-    shape m1 $net [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
-    shape m2 $net [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
-    centred via1 $x $y 0.26 0.26
-}
-
-proc via2 {net x y} {
-    shape m2 $net [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    shape m3 $net [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    centred via2 $x $y 0.28 0.28
-}
-
-proc via3 {x y} {
+# Via of the CLKC tree, with square pads
+proc tree_via {x y} {
     centred m3 $x $y 0.4 0.4
     centred m4 $x $y 0.4 0.4
     centred via3 $x $y 0.32 0.32
 }
 
-# Devices from the kit's generator, one definition for each size
-load gunsol_scratch -force
-set generated {}
-
-proc definition {model w l} {
-    set key "$model $w $l"
-    if {![dict exists $::generated $key]} {
-        load gunsol_scratch
-        box 0 0 0 0
-        set name "d[dict size $::generated]"
-        magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 guard 0 topc 1 botc 0
-        select cell $name
-        dict set ::generated $key [instance list celldef]
-        select clear
-    }
-    return [dict get $::generated $key]
-}
-
 # A row's devices face the row's rail with their diffusion edge at rail_edge. Rows marked "down"
 # are flipped, so their gate contacts sit below the diffusion.
 proc device {name model w l x rail_edge direction} {
-    set definition [definition $model $w $l]
+    set definition [definition $model w $w l $l nf 1 guard 0 topc 1 botc 0]
     load gunsol_comparator
 
     # where the generator puts the diffusion centre against the cell origin, and how far beyond the
@@ -370,7 +296,7 @@ set wire 0.4
 for {set k 1} {$k <= 15} {incr k} {
     set x [expr {$k * $pitch}]
     rect m3 [expr {$x - 0.15}] 0.3 [expr {$x + 0.15}] [lindex $level_y 0]
-    via3 $x [lindex $level_y 0]
+    tree_via $x [lindex $level_y 0]
 }
 set nodes {}
 for {set k 1} {$k <= 16} {incr k} { lappend nodes [expr {$k * $pitch}] }
@@ -379,9 +305,9 @@ foreach y $level_y next_y [concat [lrange $level_y 1 end] $bottom] {
     foreach {left right} $nodes {
         rect m4 $left [expr {$y - $wire / 2}] $right [expr {$y + $wire / 2}]
         set middle [expr {($left + $right) / 2}]
-        via3 $middle $y
+        tree_via $middle $y
         rect m3 [expr {$middle - 0.15}] $y [expr {$middle + 0.15}] $next_y
-        if {$next_y != $bottom} { via3 $middle $next_y }
+        if {$next_y != $bottom} { tree_via $middle $next_y }
         lappend parents $middle
     }
     set nodes $parents
@@ -410,12 +336,6 @@ foreach {bottom_well top_well} {6.8 13.5 19.8 22.6} {
 }
 
 # Ports
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box [i $x1] [i $y1] [i $x2] [i $y2]
-    label $name c $layer
-    port make
-}
 
 for {set k 1} {$k <= 15} {incr k} {
     set x [expr {$k * $pitch}]
