@@ -21,7 +21,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=0.5 nf=1 ad="expr{int
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 lab=PD_B}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l6 lab=VSSD}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=PD}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l8 lab=VSSD}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l8 lab=VSSA}
 T {W=0.5: PD complement on VDDD} 460 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=1 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 lab=SHB}
