@@ -43,7 +43,8 @@ build/xschem/%.spice: xschem/%.sch
 # a layout that is meant to fail LVS; `layout` adds the merged netlist, which needs LVS to pass.
 drawn: build/layout/gunsol_comparator_array.gds build/xschem/gunsol_comparator.spice \
 	build/layout/gunsol_frontend.gds build/xschem/gunsol_ladder.spice \
-	build/xschem/gunsol_preamp.spice build/xschem/gunsol_interp.spice
+	build/xschem/gunsol_preamp.spice build/xschem/gunsol_interp.spice \
+	build/layout/gunsol_pdshift.gds build/xschem/gunsol_pdshift.spice
 
 layout: drawn build/layout/gunsol_frontend_merged.spice build/layout/gunsol_comparator_array_extracted.spice
 

@@ -8,13 +8,17 @@ vddd vddd 0 {vddd}
 vidd_bias vdda vdda_bias 0
 vidd_array vdda vdda_array 0
 
-* reference through its output impedance
+* reference through its output impedance, then the metal that the capacitance-only extraction
+* leaves out: the macro's planned 3 um routes (0.5 Ohm each) and the frontend's own reference path
+* worked from the layout (REFP pin to the r10 joint 0.4 Ohm, REFN pin to its joint 0.6 Ohm)
 vrefp refp_src 0 {vcm+0.25}
-rrefp refp_src refp 10
-crefp refp 0 10p
+rrefp refp_src refp_chip 10
+crefp refp_chip 0 10p
+rrefp_metal refp_chip refp 0.9
 vrefn refn_src 0 {vcm-0.25}
-rrefn refn_src refn 10
-crefn refn 0 10p
+rrefn refn_src refn_chip 10
+crefn refn_chip 0 10p
+rrefn_metal refn_chip refn 1.1
 
 * differential input through 100 Ohm
 vcm cm 0 {vcm}

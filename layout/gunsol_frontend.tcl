@@ -281,7 +281,6 @@ foreach {s net} {-1 r0 11 r10} {
 }
 set tap_x [dict create r0 [expr {[node_x 0] + 1.34}] r10 [expr {[node_x 11] - 1.34}]]
 for {set m 2} {$m <= 10} {incr m} { dict set tap_x [lindex $ladder_nodes $m] [node_x $m] }
-pin REFN m1 [expr {[node_x 1] - 0.5}] [expr {$ladder_y - 0.5}] [expr {[node_x 1] + 0.5}] [expr {$ladder_y + 0.5}]
 
 # Taps: tap k drives RP of preamplifier k and RN of preamplifier 10 - k, whose inputs lie symmetric
 # about the centre of preamplifier 5. Each tap runs on metal 2 to that centre line, where a metal 3
@@ -322,25 +321,42 @@ foreach k {4 6 3 7 2 8 1 9 0 10} {
     }
 }
 
-# Ladder switch: 48 fingers of 10 um, sources on REFP and drains on r10, n-well on REFP
+# Ladder switch: 48 fingers of 10 um, sources on REFP and drains on r10, n-well on REFP.
+# The ladder's 100 uA flows through this metal, which a capacitance-only extraction leaves out,
+# so the sources and drains each get a column of vias along half the finger into a 4.6 um wide
+# metal 2 and metal 3 band, and the drain band runs straight onto the r10 joint and dummy strap.
 set switch_x [expr {[node_x 11] + 21.2}]
 set switch_y -22.0
 place gunsol_frontend [definition pfet_01v8 w 10 l 0.15 nf 48 guard 0 topc 1 botc 1] $switch_x $switch_y
 load gunsol_frontend
 set first_strip [expr {$switch_x - 24 * 0.48}]
 set last_strip [expr {$switch_x + 24 * 0.48}]
+set band {0.2 4.83}
 for {set s 0} {$s <= 48} {incr s} {
     set x [expr {$first_strip + $s * 0.48}]
-    if {$s % 2 == 0} {
-        shape m1-device REFP [expr {$x - 0.115}] [expr {$switch_y - 5}] [expr {$x + 0.115}] [expr {$switch_y + 5}]
-        via1 REFP $x [expr {$switch_y - 2}]
-    } else {
-        shape m1-device r10 [expr {$x - 0.115}] [expr {$switch_y - 5}] [expr {$x + 0.115}] [expr {$switch_y + 5}]
-        via1 r10 $x [expr {$switch_y + 2}]
-    }
+    set net [expr {$s % 2 == 0 ? "REFP" : "r10"}]
+    set side [expr {$s % 2 == 0 ? -1 : 1}]
+    shape m1-device $net [expr {$x - 0.115}] [expr {$switch_y - 5}] [expr {$x + 0.115}] [expr {$switch_y + 5}]
+    set near [expr {$switch_y + $side * [lindex $band 0]}]
+    set far [expr {$switch_y + $side * [lindex $band 1]}]
+    shape m1 $net [expr {$x - 0.13}] $near [expr {$x + 0.13}] $far
+    rect via1 [expr {$x - 0.13}] [expr {$near + $side * 0.03}] [expr {$x + 0.13}] [expr {$far - $side * 0.03}]
 }
-hline m2 r10 [dict get $tap_x r10] [expr {$last_strip - 0.48}] $ladder_y 0.32
-hline m2 REFP [expr {$first_strip - 1.2}] [expr {$last_strip + 0.13}] [expr {$switch_y - 2}] 0.32
+
+# source and drain bands, metal 2 under metal 3 with a via 2 array between them
+set refp_band [list [expr {$first_strip - 1.2}] [expr {$switch_y - [lindex $band 1]}] \
+    [expr {$last_strip + 0.13}] [expr {$switch_y - [lindex $band 0]}]]
+set r10_band [list [expr {[node_x 11] - 1.6}] [expr {$switch_y + [lindex $band 0]}] \
+    [expr {$last_strip - 0.35}] [expr {$switch_y + [lindex $band 1]}]]
+foreach {net area} [list REFP $refp_band r10 $r10_band] {
+    lassign $area x1 y1 x2 y2
+    shape m2 $net $x1 $y1 $x2 $y2
+    shape m3 $net $x1 $y1 $x2 $y2
+    rect via2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+}
+
+# drain band onto the r10 joint and the dummy strap beside it
+rect via1 [expr {[node_x 11] - 0.87}] [expr {$ladder_y - 0.87}] [expr {[node_x 11] + 7.3}] [expr {$ladder_y + 0.87}]
 
 # gate contacts above and below, joined at the right end
 foreach side {-1 1} {
@@ -350,21 +366,33 @@ vline m1 PDA [expr {$last_strip + 0.65}] [expr {$switch_y - 5.435}] [expr {$swit
 
 # n-tap under the switch on REFP
 set well_tap [expr {$switch_y - 6.75}]
+set bottom_edge [expr {$well_tap - 0.5}]
 tap REFP n $first_strip [expr {$well_tap - 0.25}] $last_strip [expr {$well_tap + 0.25}]
-rect nwell [expr {$first_strip - 0.6}] [expr {$well_tap - 0.5}] [expr {$last_strip + 0.6}] [expr {$switch_y + 5.7}]
-vline m2 REFP [expr {$first_strip - 1.05}] $well_tap [expr {$switch_y - 2}] 0.3
+rect nwell [expr {$first_strip - 0.6}] $bottom_edge [expr {$last_strip + 0.6}] [expr {$switch_y + 5.7}]
+vline m2 REFP [expr {$first_strip - 1.05}] $well_tap [lindex $refp_band 1] 0.3
 via1 REFP [expr {$first_strip - 1.05}] $well_tap
 shape m1 REFP [expr {$first_strip - 1.2}] [expr {$well_tap - 0.25}] $first_strip [expr {$well_tap + 0.25}]
 
+# REFP and REFN leave on metal 3, 3 um wide, at the bottom edge under the ladder's ends
+set refp_x [expr {$first_strip + 1.5}]
+shape m3 REFP [expr {$refp_x - 1.5}] $bottom_edge [expr {$refp_x + 1.5}] [lindex $refp_band 1]
+set refn_x [node_x 1]
+shape m2 REFN [expr {$refn_x - 0.9}] [expr {$ladder_y - 0.9}] [expr {$refn_x + 0.9}] [expr {$ladder_y + 0.9}]
+rect via1 [expr {$refn_x - 0.87}] [expr {$ladder_y - 0.87}] [expr {$refn_x + 0.87}] [expr {$ladder_y + 0.87}]
+rect via2 [expr {$refn_x - 0.85}] [expr {$ladder_y - 0.85}] [expr {$refn_x + 0.85}] [expr {$ladder_y + 0.85}]
+shape m3 REFN [expr {$refn_x - 0.9}] [expr {$ladder_y - 0.9}] [expr {$refn_x + 0.9}] [expr {$ladder_y + 0.9}]
+shape m3 REFN [expr {$refn_x - 1.5}] $bottom_edge [expr {$refn_x + 1.5}] [expr {$ladder_y - 0.9}]
+
 check_shapes
 
-# Ports on the left edge
+# Ports
 pin INP m2 $left [expr {[dict get $bus_y INP] - 0.25}] [expr {$left + 0.5}] [expr {[dict get $bus_y INP] + 0.25}]
 pin INN m2 $left [expr {[dict get $bus_y INN] - 0.25}] [expr {$left + 0.5}] [expr {[dict get $bus_y INN] + 0.25}]
 pin NBIAS m2 $left [expr {[dict get $bus_y NBIAS] - 0.25}] [expr {$left + 0.5}] [expr {[dict get $bus_y NBIAS] + 0.25}]
 pin VSSA m4 $left [lindex $strap_vssa 0] [expr {$left + 1.0}] [lindex $strap_vssa 1]
 pin VDDA m4 $left [lindex $strap_vdda 0] [expr {$left + 1.0}] [lindex $strap_vdda 1]
-pin REFP m2 [expr {$first_strip - 1.2}] [expr {$switch_y - 2.16}] [expr {$first_strip - 0.7}] [expr {$switch_y - 1.84}]
+pin REFP m3 [expr {$refp_x - 1.5}] $bottom_edge [expr {$refp_x + 1.5}] [expr {$bottom_edge + 0.5}]
+pin REFN m3 [expr {$refn_x - 1.5}] $bottom_edge [expr {$refn_x + 1.5}] [expr {$bottom_edge + 0.5}]
 pin PDA m1 [expr {$last_strip + 0.5}] [expr {$switch_y - 0.25}] [expr {$last_strip + 0.8}] [expr {$switch_y + 0.25}]
 
 # Output

@@ -206,6 +206,48 @@ The interpolation resistors stand in the resistor row, the P pair of midpoint j 
 +10.85 um from preamplifier j's centre and the N pair 3.2 um further right. Their lower heads reach
 the P or N track, and their upper heads are joined and carried up on metal 3 to the array.
 
+### Reference path
+
+The ladder's 100 uA flows from the REFP pin through the switch to r10, and from the REFN joint (the
+joint between segment 1 and r0's sense segment) to the REFN pin. A capacitance-only extraction leaves the metal of that path out, and every ohm of
+it narrows the span. The switch's source and drain strips therefore each carry a column of via1
+along the half of the finger nearer their band, 14 cuts a strip, into a 4.63 um wide band of
+metal 2 under metal 3, joined by a via2 array (60 by 11 cuts). The source band lies below the
+switch's centre line and the drain band above it, and the drain band runs left over the r10 joint
+and the r10 dummy's metal 1 strap, where a via1 array lands on them. Both pins are 3 um wide metal 3
+on the frontend's bottom edge, so that the macro's REFP and REFN routes can meet them at full
+width.
+
+We work the path's resistance from the kit's sheet and cut resistances (metal 1 and 2 0.125,
+metal 3 0.047 Ohm/sq, via1 4.5 and via2 3.41 Ohm a cut). Metal 2 and metal 3 in parallel give
+0.034 Ohm/sq. A band that hands its current out evenly to the strips counts a third of its end to
+end resistance.
+
+| Piece | Resistance |
+|---|---|
+| REFP pin to the source band, metal 3, 2.4 um long and 3 um wide | 0.04 Ohm |
+| source band along the 25 source strips, 23.0 um of 4.63 um | 0.06 Ohm |
+| via1 columns, 350 cuts on the sources and 336 on the drains | 0.03 Ohm |
+| via2 arrays between the band layers | 0.01 Ohm |
+| metal 1 of the strips along the fingers, both sides | 0.02 Ohm |
+| drain band along the 24 drain strips, 22.1 um of 4.63 um | 0.05 Ohm |
+| drain band from the first drain strip to the via1 array, 2.9 um | 0.02 Ohm |
+| via1 over the r10 joint pad alone (30 cuts; the array has 125) | 0.15 Ohm |
+| metal 1 joint pad into the head of r10's segment | 0.06 Ohm |
+| REFP pin to the r10 joint | 0.44 Ohm |
+| REFN pin to its joint, metal 3, 8.4 um long and 3 um wide | 0.13 Ohm |
+| via2 (16 cuts) and via1 (25 cuts) arrays at the REFN joint | 0.39 Ohm |
+| metal 1 joint pad into the heads of its two segments | 0.06 Ohm |
+| REFN pin to its joint | 0.58 Ohm |
+
+Before these bands the switch's sources and drains each met a 0.32 um metal 2 bus through one via1
+a strip, and the drain bus ran 11.5 um further to r10, about 11 Ohm in all (worked the same way).
+The macro's own REFP and REFN routes are planned at least 3 um wide with via arrays, which we count
+as 0.5 Ohm each (20 um of 3 um metal 3 and 16 vias). The frontend bench therefore places 0.9 Ohm in
+series with REFP and 1.1 Ohm with REFN, after the reference's 10 Ohm and 10 pF, so that row
+frontend_span includes this metal. At ff_hot, where the span is lowest, it read 0.99316 against 0.99 (`signoff sim signoff/gunsol.toml frontend --corner
+ff_hot`, extracted frontend), where the same bench without the metal had read 0.99394.
+
 ### Ports
 
 | Port | Layer | Place |
@@ -214,8 +256,8 @@ the P or N track, and their upper heads are joined and carried up on metal 3 to 
 | CP2j-1, CN2j-1 (j = 1 to 8) | metal 3 | top edge, x = 23.2 (j - 1) + 10.0 and + 13.2 um |
 | INP, INN, NBIAS | metal 2 | left edge, on their buses |
 | VDDA, VSSA | metal 4 | left edge, on their straps |
-| REFN | metal 1 | ladder joint at x = 53.8 um |
-| REFP | metal 2 | left end of the switch's source bus, x = 140.3 um |
+| REFN | metal 3, 3 um wide | bottom edge (y = -29.25 um), x = 52.3 to 55.3 um, under its ladder joint |
+| REFP | metal 3, 3 um wide | bottom edge, x = 141.5 to 144.5 um, under the switch's source band |
 | PDA | metal 1 | right end of the switch's gate bars, x = 165.2 um |
 
 Every output thus lies exactly at the x of the array input it drives (11.6 k -+ 1.6 um for comparator
