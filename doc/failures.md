@@ -275,3 +275,17 @@ the entry, judge the worse one, and hold the two to within 0.05 uA.
 **Ladder switch leakage at low VDDA and high VCM.** At ff, 125 C, VDDA 1.62 V and VCM 1.15 V the
 gate of the ladder switch sits only 0.22 V above REFP (1.40 V), so REFP leaks 0.147 uA, within the
 1 uA of row pd_reference.
+
+## Support blocks, drawn
+
+**pdshift: an open PD complement.** The via 2 that fed M4's gate was centred between the NMOS and
+PMOS drain strips, at x = 1.4325 um, off the 5 nm grid. Magic wrote no cut there, so the metal 3 line
+floated and LVS split the net in two. Such vias now sit on the NMOS strip's x.
+
+**pdshift: n-well notches.** The generator's own n-well around each flipped PMOS reaches below its
+gate contact, under a drawn well edge at y = 5.1 um, which left notches narrower than the 1.27 um
+well spacing between devices. The drawn well now starts at y = 4.85 um.
+
+**pdshift: metal 1 notches.** The turns of the cross-coupled gates were 0.23 um wide under 0.26 um
+via pads, which left same-net notches of 0.125 um. The turns are now as wide as the pads.
+

@@ -323,6 +323,51 @@ The headroom figure no longer reads each tail's Vdsat, because the extracted net
 names to probe. The bench takes the lowest of the 22 tail voltages and subtracts the Vdsat of a
 replica tail outside the circuit, biased at NBIAS and at that voltage.
 
+## PD level shifter
+
+`layout/gunsol_pdshift.tcl` draws gunsol_pdshift as one cell of 11.2 um by 9.8 um (109.76 um2,
+`signoff run signoff/gunsol_pdshift.toml`). Six device columns stand at x = 1.2, 3.8, 5.4, 7.0, 8.6
+and 10.2 um: the VDDD inverter (M2, M1), the two halves of the cross-coupled pair (M3 with M5, M4 with
+M6), the PDA_B inverter (M8, M7) and the PDA inverter, whose M9 and M10 are drawn as two halves each
+(M10A with M9A, M10B with M9B) and merged by LVS. The NMOS sit below with their tops at y = 3.2 um
+and the PMOS above, flipped, with their bottoms at y = 5.42 um, so every gate contact faces one
+channel of three tracks (PD and its complement at y = 3.475 um, SHB at 4.2 um and SH at 4.7 um).
+
+The cross-coupled pair is mirrored about x = 4.6 um, sources inward and drains outward. Its two cross
+lines run on metal 2 on different tracks, equal in length but not mirror images. The cell has no
+dummies, because the shifter is digital and only its leakage is judged.
+
+M1 has an n-well of its own on VDDD (x = 0.37 to 1.9 um), 1.3 um from the VDDA n-well of the other
+PMOS (x = 3.2 to 10.8 um). Only VSSA taps the substrate, through one p-tap rail across the cell at
+y = 1.35 to 1.85 um. Every NMOS body is therefore on VSSA in the schematic too, and VSSD reaches M2's
+source alone, down a metal 2 line to its own strap. The four supplies run across the whole cell on
+metal 4 straps, VSSD at y = 0.1 to 0.9, VSSA at 1.2 to 2.0, VDDA at 7.57 to 8.37 and VDDD at 8.7 to
+9.5 um.
+
+| Port | Layer | Place |
+|---|---|---|
+| PD | metal 2 | left edge, y = 3.345 to 3.605 um |
+| PDA | metal 2 | bottom edge, x = 8.69 to 8.95 um |
+| PDA_B | metal 2 | bottom edge, x = 7.09 to 7.35 um, and top edge at the same x |
+| VSSD, VSSA, VDDA, VDDD | metal 4 | left ends of their straps |
+
+The row pdshift_alone_idd holds the largest static VDDA or VDDD current in either PD state at 50 nA,
+with VDDA at 1.98 V and VDDD at 1.62 V and the other way round, whatever the corner's supply. The
+bench (`benches/pdshift_alone.sp`) runs both pairings side by side, drives PD through 50 Ohm with
+100 ps edges, loads PDA with 100 fF and PDA_B with 50 fF, and averages each current over two 100 ns
+windows in each state, which agree within 0.001 nA.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| idd_max_na, tt | 0.019 | 0.023 |
+| idd_max_na, ss_cold | 0.020 | 0.023 |
+| idd_max_na, ff_hot | 3.48 | 3.51 |
+
+At ff_hot the largest current is VDDA's with PD low and VDDA high (3.51 nA), and VDDD draws at most
+1.16 nA. Moving M2's body from VSSD to VSSA left every figure unchanged, because the bench holds both
+grounds at 0 V. PDA rises from 10 to 90% into 100 fF in 0.34 to 0.67 ns on the extraction, slowest at
+ss_cold with VDDA at 1.62 V (copies of the run's decks, outside signoff).
+
 ## Supply straps
 
 Both blocks carry their supplies along the row on metal 4 straps over the rails, with the pins at
