@@ -44,7 +44,8 @@ build/xschem/%.spice: xschem/%.sch
 drawn: build/layout/gunsol_comparator_array.gds build/xschem/gunsol_comparator.spice \
 	build/layout/gunsol_frontend.gds build/xschem/gunsol_ladder.spice \
 	build/xschem/gunsol_preamp.spice build/xschem/gunsol_interp.spice \
-	build/layout/gunsol_pdshift.gds build/xschem/gunsol_pdshift.spice
+	build/layout/gunsol_pdshift.gds build/xschem/gunsol_pdshift.spice \
+	build/layout/gunsol_clkgen.gds build/xschem/gunsol_clkgen.spice
 
 layout: drawn build/layout/gunsol_frontend_merged.spice build/layout/gunsol_comparator_array_extracted.spice
 
