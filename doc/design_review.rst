@@ -280,3 +280,40 @@ second host. It found six more cases.
        the worst over phase, corner and crossing.
      - Row wake_phase, with the release 0.2, 1.2 and 4.0 ns after a rising CLK edge at every
        corner. Before the frontend was drawn it read 19.8 to 26.0 ns (schematic frontend).
+   * - R26
+     - Magic's sky130 extraction makes every p-tap and p-well outside a deep n-well one substrate
+       node. The stock flow ties a tap cell every 14 um of the encoder to VSSD, so the extracted
+       macro would join VSSA and VSSD while its schematic keeps them apart, and pdshift's M2 had its
+       body on VSSD, which a drawn pdshift can only extract as VSSA or join to it.
+     - high
+     - Every NMOS body of pdshift is on VSSA and VSSD reaches M2's source alone, as in the array's
+       level shifters. The encoder is to sit in a deep n-well with a VDDD ring in the macro.
+     - LVS of gunsol_pdshift with VSSA and VSSD as two ports (signoff/gunsol_pdshift.toml), and
+       row pdshift_alone_idd, identical before and after the body moved. The macro is not assembled
+       yet, so its LVS does not exist and the encoder's half of the case stays open.
+   * - R27
+     - The macro's codes row would run the encoder as about 2,250 extracted devices, three times
+       today's converter, and could push CI past its bound.
+     - medium
+     - Measure the extracted macro's CPU per microsecond first, merge its fingers, and give the row
+       its own short deck.
+     - Not covered yet: the macro is not assembled.
+   * - R28
+     - Only the encoder's T pins are fixed and the flow routes and lays stripes up to metal 5, so
+       CLK, PD and the digital straps collide with the macro's own routes.
+     - medium
+     - Fix every encoder pin, route the encoder up to metal 4 and use its metal 5 stripes as the
+       macro's digital straps.
+     - Not covered yet: the macro is not assembled.
+   * - R29
+     - The span came from a capacitance-only extraction, so the 0.32 um metal 2 buses of the ladder
+       switch and its 11.5 um lead to r10, about 11 Ohm in the ladder's 100 uA path, were missing
+       from it, and one via on each macro reference pin would take the real span at ff_hot to 0.989.
+     - medium
+     - The switch's strips reach 4.63 um metal 2 and metal 3 bands through via columns, the drain
+       band lands on the r10 joint through a via array, and REFP and REFN leave as 3 um metal 3 on
+       the frontend's bottom edge. The path, worked by hand in doc/layout.md, is 0.44 Ohm from REFP
+       and 0.58 Ohm to REFN.
+     - Row frontend_span with 0.9 and 1.1 Ohm in series with REFP and REFN (the worked path and the
+       planned 3 um macro routes): 0.99316 at ff_hot (`signoff sim signoff/gunsol.toml frontend
+       --corner ff_hot`, extracted frontend).

@@ -289,3 +289,15 @@ well spacing between devices. The drawn well now starts at y = 4.85 um.
 **pdshift: metal 1 notches.** The turns of the cross-coupled gates were 0.23 um wide under 0.26 um
 via pads, which left same-net notches of 0.125 um. The turns are now as wide as the pads.
 
+**clkgen: half of M5 unclocked.** The lower GATED_B bar of M5 stopped at its last gate contact and
+never reached the joint on the right, so the odd fingers, whose contacts are above, had a floating
+gate and LVS failed. The bar now runs from the GATED_B line at x = 5.1 um to the joint.
+
+**clkgen: n-well notches.** As in pdshift, the generator's n-well around each PMOS reached below the
+drawn well, which started at y = 10.6 um, and left notches under the 1.27 um spacing. The drawn
+well now starts at y = 10.3 um, 0.7 um from the NMOS diffusion.
+
+**clkgen: wide metal spacing.** The VDDA metal 2 plate is wider than 3 um, so it needs 0.28 um to
+any metal 2 that it does not touch, its own net included, and it stood 0.225 um from a rail via
+stack. The plate now runs over that stack.
+

@@ -368,6 +368,49 @@ At ff_hot the largest current is VDDA's with PD low and VDDA high (3.51 nA), and
 grounds at 0 V. PDA rises from 10 to 90% into 100 fF in 0.34 to 0.67 ns on the extraction, slowest at
 ss_cold with VDDA at 1.62 V (copies of the run's decks, outside signoff).
 
+## Clock generator
+
+`layout/gunsol_clkgen.tcl` draws gunsol_clkgen as one cell of 10.4 um by 20.8 um (216.32 um2,
+`signoff run signoff/gunsol_clkgen.toml`), in two rows of upright fingers that share their
+diffusion. The NMOS row at the bottom holds M4 and M3 (two fingers of 8 um each) and M6 (four of
+5 um), with their tops at y = 9.6 um. The PMOS row above holds M2 (one finger of 1 um), M1 (four of
+6 um) and M5 (eight of 8 um), with their bottoms at y = 11.0 um. The kit's generator puts the gate
+contacts of even fingers below the diffusion and of odd fingers above it, so each device has a
+metal 1 gate bar at each end, joined at its side: PDA_B on the left, CLK on one metal 1 line at
+x = 4.45 um through M3 and M1, and GATED_B on the right of M6 and M5, linked across the channel
+between the rows by a metal 2 line at x = 5.1 um.
+
+The sources reach the rails on metal 2 plates that run over the outer gate bars. The drains of M5
+and M6 carry via columns onto metal 2 plates, which join a metal 3 plate of 4.5 um by 7.3 um that
+leaves the right edge as CLKC, towards the array's clock channel. A p-tap rail on VSSA runs along
+the bottom (y = 0.4 to 0.9 um), an n-tap rail on VDDA along the top (y = 19.8 to 20.3 um), and the
+n-well covers y = 10.3 to 20.6 um over the whole width. Metal 4 straps carry VSSA (y = 0 to 2 um)
+and VDDA (y = 18.8 to 20.8 um), each tied to its rail by seven via stacks. Nothing in the cell is
+matched, so it has no dummies.
+
+| Port | Layer | Place |
+|---|---|---|
+| CLK | metal 2 | left edge, y = 10.15 to 10.45 um |
+| PDA_B | metal 2 | bottom edge, x = 0.27 to 0.57 um |
+| CLKC | metal 3 | right edge, y = 7.3 to 14.6 um |
+| VDDA, VSSA | metal 4 | left ends of their straps |
+
+The rows clkgen_alone_delay and clkgen_alone_edge hold the CLK to CLKC delay (the later of the
+rising and falling edges, 50 to 50%) at 300 ps and the CLKC edge (the slower of rise and fall, 20 to
+80%) at 80 ps. The bench (`benches/clkgen_alone.sp`) drives CLK at 200 MHz through 50 Ohm with
+100 ps edges, holds PDA_B at VDDA through 50 Ohm, and loads CLKC with the array as Magic extracts it
+(`build/layout/gunsol_comparator_array_extracted.spice`, with its inputs, T routes and capture
+flops as in the comparator bench) plus 20 fF for the feed along the clock channel. It measures the
+fourth rising and falling edges.
+
+| Figure (ps) | Schematic tt | Schematic ss_cold | Schematic ff_hot | Extracted tt | Extracted ss_cold | Extracted ff_hot |
+|---|---|---|---|---|---|---|
+| clk_to_clkc_ps | 137.8 | 190.9 | 114.9 | 145.5 | 206.1 | 119.6 |
+| clkc_edge_ps | 52.0 | 73.2 | 45.9 | 52.1 | 75.4 | 47.8 |
+
+The extraction holds 64.5 fF of wiring, about 20 fF of it on CLKC. The rising CLKC edge at ss_cold,
+set by M5, keeps the least margin (75.4 ps), and widening M5 is the remedy if the array's load grows.
+
 ## Supply straps
 
 Both blocks carry their supplies along the row on metal 4 straps over the rails, with the pins at
