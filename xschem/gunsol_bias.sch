@@ -27,12 +27,12 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=PB}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l11 lab=VDDA}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=VDDA}
 T {4 x M4 in the same 2 um fingers: 37.5 uA into the NBIAS diode} 840 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M7 L=1 W=32 nf=8 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M7 L=1 W=32 nf=16 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l13 lab=NBIAS}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=PBK}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l15 lab=VDDA}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=VDDA}
-T {W=32: 16 x M4, 150 uA into NBIAS, gate on PB only during the kick} 1240 -10 0 0 0.2 0.2 {}
+T {W=32 in 2 um fingers: 16 x M4, 150 uA into NBIAS, gate on PB only during the kick} 1240 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M2 L=1 W=48 nf=8 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l17 lab=X}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=NG}
