@@ -157,36 +157,36 @@ C {devices/lab_pin.sym} 3580 0 0 0 {name=l96 lab=DLY}
 C {devices/lab_pin.sym} 3620 -30 0 0 {name=l97 lab=VDDA}
 C {devices/lab_pin.sym} 3620 0 0 0 {name=l98 lab=VDDA}
 T {NAND, L for leakage} 3640 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 200 0 0 {name=M23 L=0.5 W=0.84 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 200 0 0 {name=M23 L=0.5 W=2 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 170 0 0 {name=l99 lab=KICK_B}
 C {devices/lab_pin.sym} 3180 200 0 0 {name=l100 lab=PDA_B}
 C {devices/lab_pin.sym} 3220 230 0 0 {name=l101 lab=KX}
 C {devices/lab_pin.sym} 3220 200 0 0 {name=l102 lab=VSSA}
-T {NAND stack, twice the width} 3240 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 400 0 0 {name=M24 L=0.5 W=0.84 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=2: KICK must rise within the M28 step} 3240 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 400 0 0 {name=M24 L=0.5 W=2 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 370 0 0 {name=l103 lab=KX}
 C {devices/lab_pin.sym} 3180 400 0 0 {name=l104 lab=DLY}
 C {devices/lab_pin.sym} 3220 430 0 0 {name=l105 lab=VSSA}
 C {devices/lab_pin.sym} 3220 400 0 0 {name=l106 lab=VSSA}
-T {NAND stack, twice the width} 3240 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=M25 L=0.5 W=0.84 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W=2, as M23} 3240 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=M25 L=0.5 W=2 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 30 0 0 {name=l107 lab=KICK}
 C {devices/lab_pin.sym} 3980 0 0 0 {name=l108 lab=KICK_B}
 C {devices/lab_pin.sym} 4020 -30 0 0 {name=l109 lab=VDDA}
 C {devices/lab_pin.sym} 4020 0 0 0 {name=l110 lab=VDDA}
-T {drives the M9 gate} 4040 -10 0 0 0.2 0.2 {}
+T {W=2: drives the M9, M8 and M29 gates and their wiring within the M28 step} 4040 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 200 0 0 {name=M26 L=0.5 W=0.42 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 170 0 0 {name=l111 lab=KICK}
 C {devices/lab_pin.sym} 3980 200 0 0 {name=l112 lab=KICK_B}
 C {devices/lab_pin.sym} 4020 230 0 0 {name=l113 lab=VSSA}
 C {devices/lab_pin.sym} 4020 200 0 0 {name=l114 lab=VSSA}
 T {drives the M9 gate} 4040 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=M28 L=5 W=6 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=M28 L=5 W=9 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 830 0 0 {name=l117 lab=PDA}
 C {devices/lab_pin.sym} 2380 800 0 0 {name=l118 lab=PBC}
 C {devices/lab_pin.sym} 2420 770 0 0 {name=l119 lab=PDA}
 C {devices/lab_pin.sym} 2420 800 0 0 {name=l120 lab=PDA}
-T {W=6 L=5: 250 fF, drops PB by about 0.9 V at release through M31} 2440 790 0 0 0.2 0.2 {}
+T {W=9 L=5: 375 fF, drops PB by about 0.9 V at release through M31, with the drawn wiring on PB and PBK} 2440 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=M29 L=0.15 W=2 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 230 0 0 {name=l121 lab=PBK}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l122 lab=KICK}
