@@ -8,9 +8,9 @@ load gunsol_bias -force
 # zone above it, so the two kinds of stub never share a stretch of channel. Tracks are metal 2 as
 # wide as a via 2 pad, counted away from the row, with the nets of the release kick first.
 set pitch 0.6
-set row_n1 14.0
-set row_n2 27.6
-set row_p 40.0
+set row_n1 12.6
+set row_n2 26.2
+set row_p 38.6
 
 set zones [dict create \
     sd_n1 [list [expr {$row_n1 - 9.4}] -1 {X NS VSSA NG SN PDA}] \
@@ -202,11 +202,11 @@ set right [expr {max($right, $x + 0.3)}]
 # Resistors upright in a column on the right, each between two dummies shorted along their bodies
 set column [expr {$right + 1.5}]
 set r2_x [expr {$column + 1.2}]
-set r2_y 22.75
+set r2_y 21.35
 set r1_x [expr {$column + 5.8}]
-set r1_y 12.5
+set r1_y 11.1
 
-foreach {x model l y half head bottom top} [list \
+foreach {x model l y half head lower upper} [list \
         $column res_high_po_0p35 30 $r2_y 0.125 16.0 VSSA VSSA \
         $r2_x res_high_po_0p35 30 $r2_y 0.125 16.0 DR DLY \
         [expr {$column + 2.4}] res_high_po_0p35 30 $r2_y 0.125 16.0 VSSA VSSA \
@@ -215,15 +215,15 @@ foreach {x model l y half head bottom top} [list \
         [expr {$r1_x + 2.0}] res_high_po_0p69 12 $r1_y 0.295 7.0 VSSA VSSA] {
     place gunsol_bias [definition $model l $l guard 0] $x $y
     load gunsol_bias
-    if {$bottom eq $top} {
+    if {$lower eq $upper} {
         shape m1 VSSA [expr {$x - $half}] [expr {$y - $head - 1.05}] [expr {$x + $half}] [expr {$y + $head + 1.05}]
     } else {
-        shape m1-device $bottom [expr {$x - $half}] [expr {$y - $head - 1.05}] [expr {$x + $half}] [expr {$y - $head + 1.05}]
-        shape m1-device $top [expr {$x - $half}] [expr {$y + $head - 1.05}] [expr {$x + $half}] [expr {$y + $head + 1.05}]
+        shape m1-device $lower [expr {$x - $half}] [expr {$y - $head - 1.05}] [expr {$x + $half}] [expr {$y - $head + 1.05}]
+        shape m1-device $upper [expr {$x - $half}] [expr {$y + $head - 1.05}] [expr {$x + $half}] [expr {$y + $head + 1.05}]
     }
 }
 
-# R2 from DR at the bottom to DLY at the top
+# A resistor head reaches its track on metal 3
 proc head {net x y zone} {
     set track [track_y $zone $net]
     stack $net $x $y
@@ -231,6 +231,8 @@ proc head {net x y zone} {
     via2 $net $x $track
     reach $zone $net $x
 }
+
+# R2 from DR at the bottom to DLY at the top
 head DR $r2_x [expr {$r2_y - 16.0}] sd_n2
 head DLY $r2_x [expr {$r2_y + 16.0}] sd_p
 foreach x [list $column [expr {$column + 2.4}]] {
@@ -258,8 +260,11 @@ set top [expr {[track_y g_p PDA] + 1.2}]
 set spine_x {}
 foreach net {PDA PDA_B PB NG NBIAS PBK KICK KICK_B DLY SN PBC VSSA X} {
     set xs {}
-    dict for {key list} $track_x {
-        if {[lindex $key 1] eq $net && $list ne $edge} { lappend xs {*}$list }
+    dict for {key points} $track_x {
+        if {[lindex $key 1] ne $net} continue
+        foreach point $points {
+            if {$point != $edge} { lappend xs $point }
+        }
     }
     set xs [lsort -real $xs]
     lappend spine_x [list $net [lindex $xs [expr {[llength $xs] / 2}]]]
@@ -276,7 +281,7 @@ foreach item $spine_x {
 
 foreach {net x} $placed {
     set ys {}
-    dict for {key list} $track_x {
+    dict for {key points} $track_x {
         lassign $key zone name
         if {$name ne $net} continue
         reach $zone $net $x
