@@ -3,10 +3,6 @@
 .include $ROOT/build/xschem/gunsol_pdshift.spice
 .include $ROOT/build/layout/gunsol_frontend_merged.spice
 
-* KLU stops with a timestep too small at the PD release, as in bias_start, so this deck keeps
-* ngspice's Sparse solver.
-.option sparse
-
 .param trel = 20n
 
 * supplies, with the bias's own VDDA current sensed
