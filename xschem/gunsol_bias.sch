@@ -27,12 +27,12 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=PB}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l11 lab=VDDA}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=VDDA}
 T {4 x M4 in the same 2 um fingers: 37.5 uA into the NBIAS diode} 840 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M7 L=1 W=32 nf=8 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M7 L=1 W=32 nf=16 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l13 lab=NBIAS}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=PBK}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l15 lab=VDDA}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=VDDA}
-T {W=32: 16 x M4, 150 uA into NBIAS, gate on PB only during the kick} 1240 -10 0 0 0.2 0.2 {}
+T {W=32 in 2 um fingers: 16 x M4, 150 uA into NBIAS, gate on PB only during the kick} 1240 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M2 L=1 W=48 nf=8 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l17 lab=X}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=NG}
@@ -157,36 +157,36 @@ C {devices/lab_pin.sym} 3580 0 0 0 {name=l96 lab=DLY}
 C {devices/lab_pin.sym} 3620 -30 0 0 {name=l97 lab=VDDA}
 C {devices/lab_pin.sym} 3620 0 0 0 {name=l98 lab=VDDA}
 T {NAND, L for leakage} 3640 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 200 0 0 {name=M23 L=0.5 W=0.84 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 200 0 0 {name=M23 L=0.5 W=2 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 170 0 0 {name=l99 lab=KICK_B}
 C {devices/lab_pin.sym} 3180 200 0 0 {name=l100 lab=PDA_B}
 C {devices/lab_pin.sym} 3220 230 0 0 {name=l101 lab=KX}
 C {devices/lab_pin.sym} 3220 200 0 0 {name=l102 lab=VSSA}
-T {NAND stack, twice the width} 3240 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 400 0 0 {name=M24 L=0.5 W=0.84 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=2: KICK must rise within the M28 step} 3240 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 400 0 0 {name=M24 L=0.5 W=2 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 370 0 0 {name=l103 lab=KX}
 C {devices/lab_pin.sym} 3180 400 0 0 {name=l104 lab=DLY}
 C {devices/lab_pin.sym} 3220 430 0 0 {name=l105 lab=VSSA}
 C {devices/lab_pin.sym} 3220 400 0 0 {name=l106 lab=VSSA}
-T {NAND stack, twice the width} 3240 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=M25 L=0.5 W=0.84 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W=2, as M23} 3240 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=M25 L=0.5 W=2 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 30 0 0 {name=l107 lab=KICK}
 C {devices/lab_pin.sym} 3980 0 0 0 {name=l108 lab=KICK_B}
 C {devices/lab_pin.sym} 4020 -30 0 0 {name=l109 lab=VDDA}
 C {devices/lab_pin.sym} 4020 0 0 0 {name=l110 lab=VDDA}
-T {drives the M9 gate} 4040 -10 0 0 0.2 0.2 {}
+T {W=2: drives the M9, M8 and M29 gates and their wiring within the M28 step} 4040 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 200 0 0 {name=M26 L=0.5 W=0.42 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 170 0 0 {name=l111 lab=KICK}
 C {devices/lab_pin.sym} 3980 200 0 0 {name=l112 lab=KICK_B}
 C {devices/lab_pin.sym} 4020 230 0 0 {name=l113 lab=VSSA}
 C {devices/lab_pin.sym} 4020 200 0 0 {name=l114 lab=VSSA}
 T {drives the M9 gate} 4040 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=M28 L=5 W=6 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=M28 L=5 W=9 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 830 0 0 {name=l117 lab=PDA}
 C {devices/lab_pin.sym} 2380 800 0 0 {name=l118 lab=PBC}
 C {devices/lab_pin.sym} 2420 770 0 0 {name=l119 lab=PDA}
 C {devices/lab_pin.sym} 2420 800 0 0 {name=l120 lab=PDA}
-T {W=6 L=5: 250 fF, drops PB by about 0.9 V at release through M31} 2440 790 0 0 0.2 0.2 {}
+T {W=9 L=5: 375 fF, drops PB by about 0.9 V at release through M31, with the drawn wiring on PB and PBK} 2440 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=M29 L=0.15 W=2 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 230 0 0 {name=l121 lab=PBK}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l122 lab=KICK}
