@@ -45,9 +45,11 @@ drawn: build/layout/gunsol_comparator_array.gds build/xschem/gunsol_comparator.s
 	build/layout/gunsol_frontend.gds build/xschem/gunsol_ladder.spice \
 	build/xschem/gunsol_preamp.spice build/xschem/gunsol_interp.spice \
 	build/layout/gunsol_pdshift.gds build/xschem/gunsol_pdshift.spice \
-	build/layout/gunsol_clkgen.gds build/xschem/gunsol_clkgen.spice
+	build/layout/gunsol_clkgen.gds build/xschem/gunsol_clkgen.spice \
+	build/layout/gunsol_bias.gds build/xschem/gunsol_bias.spice
 
-layout: drawn build/layout/gunsol_frontend_merged.spice build/layout/gunsol_comparator_array_extracted.spice
+layout: drawn build/layout/gunsol_frontend_merged.spice build/layout/gunsol_bias_merged.spice \
+	build/layout/gunsol_comparator_array_extracted.spice
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
@@ -65,6 +67,13 @@ build/layout/gunsol_frontend_merged.spice: build/layout/gunsol_frontend.gds $(FR
 	signoff extract signoff/gunsol_frontend.toml gunsol_frontend > $(@D)/gunsol_frontend_extract.log 2>&1 \
 		|| { cat $(@D)/gunsol_frontend_extract.log; exit 1; }
 	tclsh layout/merge_fingers.tcl build/extracted/gunsol_frontend.spice $@
+
+# The bias likewise: 75 extracted devices, 40 once merged. Its own configuration keeps every finger.
+build/layout/gunsol_bias_merged.spice: build/layout/gunsol_bias.gds build/xschem/gunsol_bias.spice \
+	layout/merge_fingers.tcl signoff/gunsol_bias.toml
+	signoff extract signoff/gunsol_bias.toml gunsol_bias > $(@D)/gunsol_bias_extract.log 2>&1 \
+		|| { cat $(@D)/gunsol_bias_extract.log; exit 1; }
+	tclsh layout/merge_fingers.tcl build/extracted/gunsol_bias.spice $@
 
 # The clock generator's own bench loads CLKC with the array as Magic extracts it
 ARRAY_SCHEMATICS := spice/gunsol_comparator_array.spice build/xschem/gunsol_comparator.spice

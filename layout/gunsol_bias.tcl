@@ -195,7 +195,7 @@ rect nwell $well_left [expr {$row_top - 4.31}] [expr {$x + 0.3}] [expr {$row_top
 set x [expr {$x + 0.3 + $well_gap + 0.3}]
 set well_left [expr {$x - 0.3}]
 set x [side_tap PDA n $x 2]
-set x [fingers pfet_01v8 9 5 [expr {$x + 0.4}] {PDA PDA} {PBC}]
+set x [fingers pfet_01v8 9 6.4 [expr {$x + 0.4}] {PDA PDA} {PBC}]
 rect nwell $well_left [expr {$row_top - 9.31}] [expr {$x + 0.3}] [expr {$row_top + 0.5}]
 set right [expr {max($right, $x + 0.3)}]
 
@@ -207,9 +207,9 @@ set r1_x [expr {$column + 5.8}]
 set r1_y 11.1
 
 foreach {x model l y half head lower upper} [list \
-        $column res_high_po_0p35 30 $r2_y 0.125 16.0 VSSA VSSA \
-        $r2_x res_high_po_0p35 30 $r2_y 0.125 16.0 DR DLY \
-        [expr {$column + 2.4}] res_high_po_0p35 30 $r2_y 0.125 16.0 VSSA VSSA \
+        $column res_high_po_0p35 18 $r2_y 0.125 10.0 VSSA VSSA \
+        $r2_x res_high_po_0p35 18 $r2_y 0.125 10.0 DR DLY \
+        [expr {$column + 2.4}] res_high_po_0p35 18 $r2_y 0.125 10.0 VSSA VSSA \
         [expr {$r1_x - 2.0}] res_high_po_0p69 12 $r1_y 0.295 7.0 VSSA VSSA \
         $r1_x res_high_po_0p69 12 $r1_y 0.295 7.0 VSSA NS \
         [expr {$r1_x + 2.0}] res_high_po_0p69 12 $r1_y 0.295 7.0 VSSA VSSA] {
@@ -223,18 +223,20 @@ foreach {x model l y half head lower upper} [list \
     }
 }
 
-# A resistor head reaches its track on metal 3
+# A resistor head reaches its track on metal 3. A short run is as wide as the via pads at its
+# ends, or the gap between them leaves a notch under the metal 3 spacing.
 proc head {net x y zone} {
     set track [track_y $zone $net]
     stack $net $x $y
-    vline m3 $net $x [expr {min($y, $track)}] [expr {max($y, $track)}] 0.3
+    set width [expr {abs($track - $y) < 1.0 ? 0.37 : 0.3}]
+    vline m3 $net $x [expr {min($y, $track)}] [expr {max($y, $track)}] $width
     via2 $net $x $track
     reach $zone $net $x
 }
 
 # R2 from DR at the bottom to DLY at the top
-head DR $r2_x [expr {$r2_y - 16.0}] sd_n2
-head DLY $r2_x [expr {$r2_y + 16.0}] sd_p
+head DR $r2_x [expr {$r2_y - 10.0}] sd_n2
+head DLY $r2_x [expr {$r2_y + 10.0}] sd_p
 foreach x [list $column [expr {$column + 2.4}]] {
     via1 VSSA $x [track_y sd_n2 VSSA]
     reach sd_n2 VSSA $x

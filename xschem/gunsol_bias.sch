@@ -128,11 +128,11 @@ C {devices/lab_pin.sym} 2780 0 0 0 {name=l77 lab=PDA_B}
 C {devices/lab_pin.sym} 2820 -30 0 0 {name=l78 lab=VDDA}
 C {devices/lab_pin.sym} 2820 0 0 0 {name=l79 lab=VDDA}
 T {W=2 L=0.2: recharges DLY within a few ns of PD, so the kick fires after any sleep} 2840 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2800 200 0 0 {name=R2 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2800 200 0 0 {name=R2 L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 170 0 0 {name=l80 lab=DLY}
 C {devices/lab_pin.sym} 2800 230 0 0 {name=l81 lab=DR}
 C {devices/lab_pin.sym} 2780 200 0 0 {name=l82 lab=VSSA}
-T {L=30: about 29 kOhm, sets the kick length with M20} 2840 190 0 0 0.2 0.2 {}
+T {L=18: about 17 kOhm, sets the kick length with M20. Longer, the kick holds NBIAS high at ff_hot past 35 ns} 2840 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=M19 L=0.5 W=0.42 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 370 0 0 {name=l83 lab=DR}
 C {devices/lab_pin.sym} 2780 400 0 0 {name=l84 lab=PDA_B}
@@ -181,12 +181,12 @@ C {devices/lab_pin.sym} 3980 200 0 0 {name=l112 lab=KICK_B}
 C {devices/lab_pin.sym} 4020 230 0 0 {name=l113 lab=VSSA}
 C {devices/lab_pin.sym} 4020 200 0 0 {name=l114 lab=VSSA}
 T {drives the M9 gate} 4040 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=M28 L=5 W=9 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=M28 L=6.4 W=9 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 830 0 0 {name=l117 lab=PDA}
 C {devices/lab_pin.sym} 2380 800 0 0 {name=l118 lab=PBC}
 C {devices/lab_pin.sym} 2420 770 0 0 {name=l119 lab=PDA}
 C {devices/lab_pin.sym} 2420 800 0 0 {name=l120 lab=PDA}
-T {W=9 L=5: 375 fF, drops PB by about 0.9 V at release through M31, with the drawn wiring on PB and PBK} 2440 790 0 0 0.2 0.2 {}
+T {W=9 L=6.4: 480 fF, drops PB at release through M31 against the drawn wiring on PB and PBK. Sized with R2 so that NBIAS is within 3 mV 35 ns after a long or a 10 ns sleep at ss_cold and after release at ff_hot} 2440 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=M29 L=0.15 W=2 nf=1 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}" as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}" pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}" ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}" nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 230 0 0 {name=l121 lab=PBK}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l122 lab=KICK}

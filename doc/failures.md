@@ -301,3 +301,28 @@ well now starts at y = 10.3 um, 0.7 um from the NMOS diffusion.
 any metal 2 that it does not touch, its own net included, and it stood 0.225 um from a rail via
 stack. The plate now runs over that stack.
 
+**Bias: late NBIAS after the drawn wiring.** The first extraction of the drawn bias read NBIAS 22 to
+129 mV low 35 ns after release, worst at ss_cold. Wiring on KICK and KICK_B made KICK arrive after
+the M28 step on PB, and PBK's charge then lifted PB again. Clustering the kick devices with local
+spines brought it to -26 mV. The schematic already failed at ss_cold with 5 to 15 fF added to each
+of those nets, so the kick was resized as well: M28 from W=6 to W=9, and the NAND pull-down M23, M24
+and the KICK inverter M25 from W=0.84 to W=2, which met the bias's own row at every corner.
+
+**Bias: short sleep out of its band.** With those sizes the converter's bias_short_sleep row read
+-6.06 mV at ss_cold, against -2.73 mV on the first schematic. The kick drives NBIAS above its final
+value while PB is held low, so the error 35 ns after release is the tail of that overshoot at ff_hot
+and of the loop's slow recovery at ss_cold. A wider M28 moved ss_cold up about three times as much as
+ff_hot, and a shorter kick moved ff_hot down about twice as much as ss_cold, so the two were set
+together: M28 at W=9 L=6.4 (the capacitance of W=11.5 L=5 in the same height) and R2 from L=30 to
+L=18. A faster PBK pull-up (M29 at W=4 to 8) made both cases worse, and M27 moved ss_cold alone.
+NBIAS then reads 1.27 mV after a long sleep and -1.14 mV after a 10 ns one at ss_cold, and 2.06 and
+2.20 mV after a long one at tt and ff_hot (bias_start deck run outside signoff on the merged
+extraction, then `signoff sim signoff/gunsol.toml bias_start --corner ss_cold`).
+
+**Bias: layout details.** M8 and M31 shared a strip at L=0.15, where the gate contacts are wider
+than the 0.44 um finger pitch (poly.2 and li.3), so they are separate devices. Via pads left notches
+beside 0.3 um metal 2 tracks, so the tracks are 0.37 um. The 14 um M7 and M5 groups had p-diffusion
+more than 15 um from an n-tap (LU.3), so n-taps sit on either side of the M3 and M4 pair. With R2 at
+L=18 its DLY head lies 0.55 um from its track, and the 0.3 um metal 3 run between two 0.37 um via
+pads left notches, so a run that short is as wide as the pads.
+

@@ -323,6 +323,58 @@ The headroom figure no longer reads each tail's Vdsat, because the extracted net
 names to probe. The bench takes the lowest of the 22 tail voltages and subtracts the Vdsat of a
 replica tail outside the circuit, biased at NBIAS and at that voltage.
 
+## Bias
+
+`layout/gunsol_bias.tcl` draws gunsol_bias as one cell of 69.0 um by 45.2 um (3117.7 um2,
+`signoff run signoff/gunsol_bias.toml`). Its devices stand in three rows of upright fingers, each row
+between tapped ends, with a routing zone below and above every row: source and drain strips drop on
+metal 1 stubs into metal 2 tracks in the zone below their row, gates rise into the zone above, and
+short metal 3 spines, each near the middle of its net's connections, join a net's tracks across
+zones. The resistors stand in a column at the right.
+
+| Row | Devices |
+|---|---|
+| top, one n-well on VDDA | dummy, eight fingers of M7 and two of M5, n-tap, M3 and M4 sharing their source, n-tap, two fingers of M5 and eight of M7, dummy; then the kick and start-up PMOS M29, M25, M21 and M22, M13, M18 and M15 |
+| middle | M6 and M10 as five 2 um fingers of L=0.5, M11, M14 and M12; then the kick NMOS M8, M31, M9, M26, M23 and M24, M17 and M19 under the kick PMOS |
+| bottom | M2 and M1 in common centroid, M16, M20, the native M30, M27 and M28 |
+| right column | R2 and R1, each between two dummies |
+
+The mirror is drawn in 2 um fingers throughout, so M7 is sixteen fingers (W=32, nf=16 in the
+schematic) and the 1:4:16 ratios of M4, M5 and M7 come from counting identical fingers, laid
+symmetrically about the M3 and M4 pair. The beta multiplier's pair is laid out as [dummy, four
+fingers of M2, dummy], [dummy, two fingers of M1, dummy], [dummy, four fingers of M2, dummy], so
+M1 sits on the centroid of M2. The M2 dummies are shorted to NS and the M1 dummies to VSSA. The kick
+devices are clustered under each other so that KICK, KICK_B and PBK stay short. The native M30 is
+flipped, so that its drain rises towards PB, and sits in its own thick-oxide guard ring tied to VSSA.
+M27 and M28 are MOS capacitors, each in an n-well of its own on its gate-side net (NG and PDA).
+R2 (res_high_po_0p35, L=18) and R1 (res_high_po_0p69, L=12) each stand between two dummies of the
+same device that are shorted to VSSA along their bodies; the extraction reads l = 18 and l = 12, as
+in the schematic. Only VSSA taps the substrate. VDDA and VSSA run across the cell on 1.6 um metal 4
+straps over their tracks, tied down between the spines.
+
+| Port | Layer | Place |
+|---|---|---|
+| PDA | metal 2 | top edge, x = 51.985 to 52.355 um |
+| PDA_B | metal 2 | top edge, x = 47.845 to 48.215 um |
+| NBIAS | metal 2 | right edge, y = 33.55 to 33.85 um |
+| VDDA, VSSA | metal 4 | left ends of their straps |
+
+The row bias_alone_settle holds NBIAS within 3 mV of its settled value 35 ns after PD release at
+every corner. The bench (`benches/bias_alone.sp`) drives PD through 50 Ohm with 100 ps edges into
+gunsol_pdshift's schematic, loads NBIAS with the frontend as extracted with its fingers merged, the
+20 fF route of gunsol_core and one replica tail, and releases PD at 20 ns. It also prints the
+bias's settled VDDA current, bias_ua.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| nbias_35ns_mv, schematic as first sized | 0.35 | -0.83 | 0.39 |
+| nbias_35ns_mv, extracted, final sizes | 2.08 | 1.40 | 2.19 |
+| bias_ua, extracted | 59.2 | 42.2 | 87.8 |
+
+The wiring of the drawn bias slowed its release kick, and three rounds of sizing were needed before
+the drawn bias met the row and the converter's short-sleep row (doc/failures.md). The final sizes
+are M28 W=9 L=6.4, R2 L=18, and M23, M24 and M25 W=2.
+
 ## PD level shifter
 
 `layout/gunsol_pdshift.tcl` draws gunsol_pdshift as one cell of 11.2 um by 9.8 um (109.76 um2,
