@@ -8,15 +8,15 @@ namespace eval datasheet {
 
     # What each bench simulates, where the run's netlist label says less
     variable netlists {
-        model "model, from blocks with the extracted frontend and array"
-        agreement "model and transistors, extracted frontend and array"
+        model "model, from blocks with every analog block extracted"
+        agreement "model and transistors, every analog block extracted"
         logic "RTL"
         flow "encoder layout"
-        codes "extracted frontend and array" ramp "extracted frontend and array"
-        sine "extracted frontend and array" wake "extracted frontend and array"
-        pd "extracted frontend and array" testmode "extracted frontend and array"
-        frontend "extracted frontend and array" bias_start "bias schematic, extracted frontend"
-        comparator "extracted array, estimated T route"
+        codes "every analog block extracted" ramp "every analog block extracted"
+        sine "every analog block extracted" wake "every analog block extracted"
+        pd "every analog block extracted" testmode "every analog block extracted"
+        frontend "every analog block extracted" bias_start "every analog block extracted"
+        comparator "extracted clkgen and array, estimated T route"
     }
 }
 

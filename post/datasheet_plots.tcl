@@ -67,11 +67,20 @@ proc gunsol::plots::netlist {folder} {
     close $handle
     # each drawn block, and the schematic subcircuits that it holds where it is not extracted
     set blocks {gunsol_comparator_array {gunsol_comparator} gunsol_frontend {gunsol_ladder gunsol_preamp gunsol_interp}}
+    # the support blocks are leaves, so signoff's comment line above each one tells an extraction
+    set support {gunsol_bias gunsol_pdshift gunsol_clkgen}
+    set support_extracted [dict create]
     set inside ""
     set found [dict create]
     set schematic [dict create]
     foreach line $lines {
         set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[regexp -nocase {^\*\s+(gunsol_\w+), extracted by } $line -> block] && [string tolower $block] in $support} {
+            dict set support_extracted [string tolower $block] 1
+        }
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] in $support} {
+            dict set found [lindex $words 1] 1
+        }
         if {[lindex $words 0] eq ".subckt"} {
             set inside [expr {[dict exists $blocks [lindex $words 1]] ? [lindex $words 1] : ""}]
             if {$inside ne ""} {
@@ -89,6 +98,12 @@ proc gunsol::plots::netlist {folder} {
             fail "$path holds no $block"
         }
     }
+    set support_drawn [expr {[llength $support] > 0}]
+    foreach block $support {
+        if {![dict exists $found $block] || ![dict exists $support_extracted $block]} {
+            set support_drawn 0
+        }
+    }
     set array [dict exists $schematic gunsol_comparator_array]
     set frontend [dict exists $schematic gunsol_frontend]
     if {$array && $frontend} {
@@ -97,6 +112,9 @@ proc gunsol::plots::netlist {folder} {
         return "extracted frontend, schematic array"
     } elseif {$frontend} {
         return "extracted array, schematic frontend"
+    }
+    if {$support_drawn} {
+        return "every analog block extracted"
     }
     return "extracted frontend and array"
 }

@@ -48,7 +48,7 @@ wake,ff_hot sample 2,20,ns,schematic
 gain,ss_cold,8.3,dB,schematic
 "]]
     lrange [split [datasheet::table [datasheet::read_rows $limits] $values] \n] 2 end
-} -result {{| Gain | 8 to 10 dB |  | 8.3 |  | extracted frontend and array |} {| Wake | <= 100 ns | 22.5 to 27.5 |  | 20 to 30 | extracted frontend and array |}}
+} -result {{| Gain | 8 to 10 dB |  | 8.3 |  | every analog block extracted |} {| Wake | <= 100 ns | 22.5 to 27.5 |  | 20 to 30 | every analog block extracted |}}
 
 test table-not-run {a row with no value says so} -body {
     lindex [split [datasheet::table [datasheet::read_rows $limits] {}] \n] 2

@@ -229,6 +229,32 @@ test netlist-extracted {flat devices in the array and the frontend read as both 
     gunsol::plots::netlist $scratch/ramp_a/spec/ramp/tt_sample_1
 } -result {extracted frontend and array}
 
+# cells.spice of an extracted array and frontend with the three support blocks, each preceded by
+# signoff's comment line for an extraction, or by the schematic's title alone
+proc support_folder {name kinds} {
+    set folder [cells_folder $name extracted extracted]
+    set handle [open $folder/cells.spice a]
+    foreach {block kind} $kinds {
+        puts $handle [expr {$kind eq "extracted" ? "* $block, extracted by Magic" : "* $block"}]
+        puts $handle ".subckt $block A Y VDDA VSSA\nX0 Y A VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends $block"
+    }
+    close $handle
+    return $folder
+}
+
+test netlist-every-block {extracted support blocks beside the extracted array and frontend read as every block} -body {
+    gunsol::plots::netlist [support_folder support_drawn {gunsol_bias extracted gunsol_pdshift extracted gunsol_clkgen extracted}]
+} -result {every analog block extracted}
+
+test netlist-support-schematic {one support block from its schematic keeps the narrower label} -body {
+    list [gunsol::plots::netlist [support_folder bias_schematic {gunsol_bias schematic gunsol_pdshift extracted gunsol_clkgen extracted}]] \
+        [gunsol::plots::netlist [support_folder clkgen_schematic {gunsol_clkgen schematic gunsol_bias extracted gunsol_pdshift extracted}]]
+} -result {{extracted frontend and array} {extracted frontend and array}}
+
+test netlist-support-missing {a support block left out keeps the narrower label} -body {
+    gunsol::plots::netlist [support_folder no_pdshift {gunsol_bias extracted gunsol_clkgen extracted}]
+} -result {extracted frontend and array}
+
 test netlist-schematic {subcircuit instances in both blocks read as the schematic} -body {
     gunsol::plots::netlist [cells_folder schematic_run schematic schematic]
 } -result schematic
