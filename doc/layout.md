@@ -1,10 +1,12 @@
 # Layout
 
-Two blocks of Gunsol are drawn, the comparator array and the frontend below it. Each is a short Magic
-Tcl script in `layout/` that draws one unit with the kit's device generators and explicit wires,
-places it along a row and adds the routes, supply straps and port labels at the top level.
-`make layout` runs both scripts and writes `build/layout/gunsol_comparator_array.gds` and
-`build/layout/gunsol_frontend.gds`, and `make layout-png` redraws the pictures below from them.
+Every analog block of Gunsol is drawn: the comparator array, the frontend below it, and the three
+support blocks (bias, PD level shifter and clock generator) that will stand in a column at the left
+end of the macro. Each is a short Magic Tcl script in `layout/` that sources the shared drawing
+primitives of `layout/draw.tcl` (painting, via stacks, the net-aware spacing check, the kit's
+generated devices and port labels), places the kit's devices and draws every wire explicitly.
+`make layout` runs the scripts and writes `build/layout/gunsol_*.gds`, and `make layout-png`
+redraws the pictures below from them. The macro that assembles them is not drawn yet.
 
 ## Comparator array
 
