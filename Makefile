@@ -84,10 +84,12 @@ build/layout/gunsol_comparator_array_extracted.spice: build/layout/gunsol_compar
 	cp build/extracted/gunsol_comparator_array.spice $@
 
 # The frontend's picture has the array abutted above it: the frontend's top edge (y = 37.0 um) on
-# the array's bottom edge (y = -5.2 um), at the same x.
+# the array's bottom edge (y = -5.2 um), at the same x. The support blocks stand side by side.
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py doc/comparator_array.png 1400 build/layout/gunsol_comparator_array.gds
 	$(PYTHON_EXE) layout/plot.py doc/frontend.png 1000 build/layout/gunsol_frontend.gds build/layout/gunsol_comparator_array.gds@0,42.2
+	$(PYTHON_EXE) layout/plot.py doc/support_blocks.png 900 build/layout/gunsol_bias.gds \
+		build/layout/gunsol_pdshift.gds@72,0 build/layout/gunsol_clkgen.gds@86,0
 
 # Datasheet plots from one signoff run. A plot can take its runs from another folder, for example
 # make plots LINEARITY_RUN=build/mismatch/ramp, and PLOTS picks the plots to redraw.

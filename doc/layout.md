@@ -327,6 +327,8 @@ replica tail outside the circuit, biased at NBIAS and at that voltage.
 
 ## Bias
 
+![The support blocks side by side: bias, PD level shifter and clock generator](support_blocks.png)
+
 `layout/gunsol_bias.tcl` draws gunsol_bias as one cell of 69.0 um by 45.2 um (3117.7 um2,
 `signoff run signoff/gunsol_bias.toml`). Its devices stand in three rows of upright fingers, each row
 between tapped ends, with a routing zone below and above every row: source and drain strips drop on
