@@ -68,6 +68,28 @@ resistors (1.88 ns against 2.0 ns), which reads the same as ss_cold to every dig
 ff_hot with high resistors reads the same as ff_hot, so the passives do not reach the comparator
 bench; the earliest T is at ff_hot with high resistors (0.679 ns against the 0.40 ns minimum input delay).
 
+## Drawn bias
+
+Once the bias was drawn and its kick resized (doc/layout.md, doc/failures.md), its bench was run
+again at the six crossings that set process, supplies or temperature, with every analog block
+extracted (`signoff sim signoff/gunsol.toml bias_start --corner CORNER --at ...`, and
+signoff/crossings/gunsol_passives.toml for the passives, on commit 6402e22, outside CI). The
+bias's columns of the table above are from its schematic and are superseded by these.
+
+| Crossing | Bias current (uA) | NBIAS at 35 ns, release and short sleep (mV) | start_ns | REFP peak on the ramps (mA) |
+|---|---|---|---|---|
+| ss_hot | 59.1 | **-14.19, -14.62** | 37.1 | 0.084 |
+| ff_cold_low | 58.7 | 0.81, 0.29 | 21.0 | 0.121 |
+| vdda_high | 61.2 | 2.89, 2.65 | 26.9 | 0.101 |
+| vddd_high | 57.1 | -1.07, -2.64 | 20.0 | 0.101 |
+| ss_cold_res_low | 57.8 | -0.53, -2.76 | 19.4 | 0.122 |
+| ff_hot_res_high | 64.8 | **5.30, 4.80** | 29.5 | 0.084 |
+
+The resized kick puts the two short-sleep misses of the schematic (VDDD high and ss_cold with low
+resistors) back inside the band and leaves ss at 125 C as it was, but NBIAS at ff_hot with high
+resistors now stays above its band at 35 ns. The whole converter's wake at ss and 125 C reads 22.5 to
+27.5 ns over its three samples with the drawn bias (wake bench at that crossing).
+
 ## Failures
 
 **NBIAS settling at ss and 125 C.** 35 ns after release NBIAS is 14.4 mV below its settled value,
@@ -76,8 +98,11 @@ bias_short_sleep, set at ss_cold). At 125 C the tail current settles at 80 uA, t
 only to about 65 uA when it ends 18 ns after release, and the loop takes the rest with a time
 constant of about 8 ns, so the tail current is still low at 35 ns. bias_startup still reads 36.9
 ns against 50 ns, and the whole converter wakes in 27.5 ns there, so the wake row holds. Smaller
-misses of the short-sleep figure are -4.03 mV at VDDA 1.62 V with VDDD 1.98 V and -3.32 mV at
-ss_cold with low resistors. The case is listed in signoff/pending under gunsol_bias.
+misses of the short-sleep figure were -4.03 mV at VDDA 1.62 V with VDDD 1.98 V and -3.32 mV at
+ss_cold with low resistors. With the drawn bias and its resized kick those two hold, ss at 125 C
+reads -14.19 and -14.62 mV, and ff_hot with high resistors misses the other way, +5.30 and +4.80 mV,
+because the kick holds PB low and NBIAS high for longer than the loop needs there. The case is
+listed in signoff/pending under gunsol_bias.
 
 **Tail headroom at VCM 1.05 V.** The dummy preamplifiers 0 and 10 keep less than the 50 mV budget
 of Vds - Vdsat at every crossing but ss_cold, ff at -40 C and 1.62 V, and VDDD high, down to -11.1
