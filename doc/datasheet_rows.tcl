@@ -16,7 +16,7 @@ namespace eval datasheet {
         sine "every analog block extracted" wake "every analog block extracted"
         pd "every analog block extracted" testmode "every analog block extracted"
         frontend "every analog block extracted" bias_start "every analog block extracted"
-        comparator "extracted clkgen and array, estimated T route"
+        comparator "extracted clkgen, array and capture flop, estimated T route"
     }
 }
 
@@ -196,8 +196,13 @@ proc datasheet::main {argv} {
     }
     set rows {}
     set values [dict create]
-    foreach config {gunsol gunsol_array} {
-        foreach path [list signoff/$config.limits.toml signoff/$config.toml] {
+    # the converter's configuration and the drawn blocks', each with its locked limits where it has them
+    foreach {config locked} {gunsol 1 gunsol_array 1 gunsol_frontend 0 gunsol_bias 0 gunsol_pdshift 0 gunsol_clkgen 0} {
+        set paths [list signoff/$config.toml]
+        if {$locked} {
+            set paths [linsert $paths 0 signoff/$config.limits.toml]
+        }
+        foreach path $paths {
             lappend rows {*}[read_rows $path]
         }
         set values [dict merge $values [read_values [file join $folder $config spec values.csv]]]
