@@ -250,8 +250,9 @@ second host. It found six more cases.
        the slower host. The converter's benches read the drawn frontend with its parallel fingers
        merged into one device with m and mult.
      - doc/runtime.md: before and after for every bench at tt and ss_cold, and the CI wall time,
-       34.9 minutes in the clean-clone run of d42024d, under the 40-minute bound and over the
-       25-minute aim.
+       34.9 minutes in the clean-clone run of d42024d and 28.4 minutes in that of 71f770d with every
+       block drawn, under the 40-minute bound and over the 25-minute aim, and 68.8 minutes in that
+       of b18d79d on the same host run 2.6 to 2.9 times slower.
    * - R23
      - T was loaded by one flop and the array's own wire, not by the route to the encoder.
      - high
@@ -288,9 +289,10 @@ second host. It found six more cases.
      - high
      - Every NMOS body of pdshift is on VSSA and VSSD reaches M2's source alone, as in the array's
        level shifters. The encoder is to sit in a deep n-well with a VDDD ring in the macro.
-     - LVS of gunsol_pdshift with VSSA and VSSD as two ports (signoff/gunsol_pdshift.toml), and
-       row pdshift_alone_idd, identical before and after the body moved. The macro is not assembled
-       yet, so its LVS does not exist and the encoder's half of the case stays open.
+     - LVS of gunsol_pdshift with VSSA and VSSD as two ports (signoff/gunsol_pdshift.toml, SIGNOFF
+       PASS in the clean-clone CI run of b18d79d), and row pdshift_alone_idd, identical before and
+       after the body moved. The macro is not assembled yet, so its LVS does not exist and the
+       encoder's half of the case stays open.
    * - R27
      - The macro's codes row would run the encoder as about 2,250 extracted devices, three times
        today's converter, and could push CI past its bound.

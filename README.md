@@ -24,38 +24,46 @@ sample. The wake is fast because the bias has a start-up circuit that acts whene
 no current, plus a 150 uA kick at PD release into an NBIAS node loaded by only 0.25 pF of tail gates.
 The fifteen comparators are drawn in Magic as one array with an end dummy on each side and a
 balanced CLKC tree, and the frontend as one row of eleven preamplifiers over the ladder at twice the
-comparator pitch. Every bench simulates their extracted layouts.
+comparator pitch. The bias, the PD level shifter and the clock generator are drawn too, as the
+blocks of the support column that will stand at the macro's left end. Every bench simulates every
+analog block from its extracted layout.
 
 ## Results
 
-Every figure below comes from ngspice through signoff, with the encoder in d_cosim. The frontend
-(ladder, preamplifiers, interpolation) and the comparator array are simulated from their drawn
-layouts (capacitance-only extraction) in every bench that contains them, and the bias, pdshift and
-clkgen from their schematics, so the whole-converter figures are marked "extracted". The comparator
-benches load each T with an estimated 40 um route to the encoder plus its capture flop, because the
-macro is not assembled yet. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
-capacitors high) and ff_hot (1.98 V, 125 C, low). Ramp, wake and their rows use three fixed-seed
-mismatch samples at each corner.
+Every figure below comes from ngspice through signoff, with the encoder in d_cosim. Every analog
+block (frontend, comparator array, bias, pdshift and clkgen) is simulated from its drawn layout
+(capacitance-only extraction) in every bench that contains it, the frontend's and the bias's
+parallel fingers merged into one device each, so every converter figure is marked "extracted". The
+comparator benches load each T with an estimated 40 um route to the encoder plus its capture flop,
+extracted from the kit's layout, because the macro is not assembled yet. Corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low). Ramp,
+wake and their rows use three fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst over corners and samples | Where | Netlist |
 |---|---|---|---|---|
 | Wrong codes at the 16 code centres | 0 | 0 | every corner | extracted |
-| DNL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.28 LSB | ss_cold | extracted |
-| INL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.35 LSB | ss_cold | extracted |
-| DNL at 250 MS/s (stretch) | 0.5 LSB | 0.28 LSB | ss_cold | extracted |
+| DNL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.25 LSB | ss_cold | extracted |
+| INL, 256-step ramp, 200 MS/s, mismatch | 0.5 LSB | 0.20 LSB | tt | extracted |
+| DNL at 250 MS/s (stretch) | 0.5 LSB | 0.25 LSB | ss_cold | extracted |
 | Largest sine error, 96.875 MHz, 64 codes | 1 LSB | 1 LSB | every corner | extracted |
-| Wake from zero bias to 16 correct codes, mismatch | 100 ns | 27.5 ns | ss_cold | extracted |
+| Wake from zero bias to 16 correct codes, mismatch | 100 ns | 22.5 ns | every corner | extracted |
 | Wake with the release 0.2, 1.2 and 4.0 ns after CLK rises | 100 ns | 26.0 ns | ss_cold | extracted |
-| VDDA current in power-down, CLK running, settled | 5 uA | 0.58 uA | ff_hot | extracted |
+| VDDA current in power-down, CLK running, settled | 5 uA | 0.78 uA | ff_hot | extracted |
 | Current into REFP in power-down | 1 uA | 0.0002 uA | ff_hot | extracted |
-| VDDA power at 200 MS/s | 8 mW | 4.19 mW | tt | extracted |
-| Comparator resolve time at 5 mV, in the converter with clkgen | 2.0 ns | 1.88 ns | ss_cold | extracted array, estimated T route |
-| Comparator of the array alone (signoff/gunsol_array.toml) | 2.0 ns | 1.95 ns | ss_cold | extracted, estimated T route |
+| VDDA power at 200 MS/s | 8 mW | 4.18 mW | tt | extracted |
+| Comparator resolve time at 5 mV, in the converter with clkgen | 2.0 ns | 1.88 ns | ss_cold | extracted, estimated T route |
+| Comparator of the array alone (signoff/gunsol_array.toml) | 2.0 ns | 1.94 ns | ss_cold | extracted, estimated T route |
 | Frontend crossings alone (signoff/gunsol_frontend.toml) | 10 mV | 6.1 mV | ff_hot | extracted |
-| Array and frontend DRC and LVS | clean, matched | clean, matched | | layout |
-| Bias start-up (PD release, 10 us and 1 ms ramps) | 50 ns | 21.2 ns | ss_cold | bias schematic |
-| SNDR near Nyquist, 0.95 of full scale | 22 dB | 25.83 dB | ss_cold | model from extracted blocks, see below |
-| Model transitions against the transistor ramp | 10 mV | 2.78 mV | tt | model and extracted, see below |
+| Ladder span with the worked reference path | 0.99 | 0.99316 | ff_hot | extracted, metal worked by hand |
+| NBIAS 35 ns after release, bias alone (signoff/gunsol_bias.toml) | +-3 mV | 2.19 mV | ff_hot | extracted |
+| pdshift static current, supplies 0.36 V apart (signoff/gunsol_pdshift.toml) | 50 nA | 3.5 nA | ff_hot | extracted |
+| CLK to CLKC delay, clkgen alone (signoff/gunsol_clkgen.toml) | 300 ps | 206 ps | ss_cold | extracted |
+| CLKC edge, 20 to 80%, clkgen alone | 80 ps | 75.4 ps | ss_cold | extracted |
+| DRC and LVS of the array, frontend, bias, pdshift and clkgen | clean, matched | clean, matched | | layout |
+| Bias start-up (PD release, 10 us and 1 ms ramps) | 50 ns | 24.7 ns | ss_cold | extracted |
+| NBIAS 35 ns after a long and a 10 ns sleep, in the converter | +-3 mV | 1.27 and -1.14 mV | ss_cold | extracted |
+| SNDR near Nyquist, 0.95 of full scale | 22 dB | 25.84 dB | ss_cold | model from extracted blocks, see below |
+| Model transitions against the transistor ramp | 10 mV | 2.98 mV | tt | model and extracted, see below |
 | Failed checks of the encoder bench around the model | 0 | 0 | | RTL and model, Icarus |
 | Unknown outputs after reset | 0 | 0 | | RTL, Icarus |
 | Encoder setup slack, ss_n40C_1v60 and ff_n40C_1v95, 5 ns, 5% derate | 0 ns | 0.524 ns | ss_n40C_1v60 | routed encoder |
@@ -63,25 +71,29 @@ mismatch samples at each corner.
 | Router violations of the encoder | 0 | 0 | | routed encoder |
 | Test-mode words on TEST_SDO at a DC input, three frames | 0 wrong | 0 wrong | every corner | extracted |
 
-The table is from one run of `.ci/run` on a clean clone of commit d42024d, which ended SIGNOFF PASS
-on all three configurations, every planted fault caught, and 228 project tests passed. The converter's
-benches read the extracted frontend with the parallel fingers of each transistor merged into one
-device (doc/layout.md). doc/datasheet.md gives every row at every corner, and doc/runtime.md the run
-time: 34.9 minutes on this host, and 30.2 minutes with the same figures in a later clean-clone run
-of 3bf4bd5, under the 40-minute bound and over the 25-minute aim, which signoff/pending lists.
+The table is from one run of `.ci/run` on a clean clone of commit b18d79d, which ended SIGNOFF PASS
+on all six configurations, every planted fault caught, and 234 project tests passed.
+doc/datasheet.md gives every row at every corner, doc/layout.md each drawn block with its own
+figures, and doc/runtime.md the run time. The clean-clone run of 71f770d, which differs only in the
+comparator bench's capture flop, took 28.4 minutes on this host, under the 40-minute bound, and the
+run of b18d79d took 68.8 minutes after the same host had become 2.6 to 2.9 times slower per CPU
+second, inside CI's 120 minutes. The 25-minute aim is missed, and signoff/pending lists it.
 
 Outside CI, `make crossings` ran each block's shortest bench at the other pairings of process,
 supply, temperature, input common mode and passives (doc/crossings.md), and `make mismatch` ran 30
 ramp samples and 10 wake samples at tt (doc/mismatch.md), both on commit 53c8070 with the extracted
-frontend and array. Every converter row held at every crossing, and the worst of the 30 ramp samples
-read 0.27 LSB of DNL and 0.28 LSB of INL. The frontend's gain and bandwidth budgets, the tail headroom
-of the dummy preamplifiers and the bias's NBIAS settling miss at some crossings, which
-signoff/pending lists. With the budget's full 1.5 pF on NBIAS,
-NBIAS was 2.2 mV off at tt and 2.5 mV off at ff_hot 35 ns after release, against 3 mV (a copy of the
-bias_start deck with the extra load, run outside signoff and not kept, schematic).
+frontend and array and the other blocks' schematics. Every converter row held at every crossing, and
+the worst of the 30 ramp samples read 0.27 LSB of DNL and 0.28 LSB of INL. Once the bias was drawn,
+its bench and the wake at ss and 125 C were run again at the crossings (commit 6402e22, every analog
+block extracted), and the wake held there. The frontend's gain and bandwidth budgets, the tail
+headroom of the dummy preamplifiers and the bias's NBIAS settling miss at some crossings, which
+signoff/pending lists. The bias's kick is sized for today's NBIAS load of about 0.27 pF: with the
+plan's full 1.5 pF on NBIAS (1.25 pF added to the release and short-sleep runs of a copy of the
+bias_start deck, run outside signoff and not kept, extracted bias), NBIAS is 7.0 to 9.8 mV above
+its settled value 35 ns after release, against 3 mV, which signoff/pending lists too.
 
 The ladder draws 90 to 111 uA from the reference (REFP to REFN) in conversion over the corners
-(row reference_current of the same CI run of d42024d, extracted frontend and array), which the
+(row reference_current of the same CI run of b18d79d, every analog block extracted), which the
 datasheet lists apart from VDDA.
 
 ## Use
@@ -92,8 +104,8 @@ gnuplot (Debian's gnuplot-nox, which .ci/run and `make plots` install when it is
 is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its
 reason.
 
-Build the netlists, the drawn comparator array and the encoder library, then run the codes bench
-at the typical corner:
+Build the netlists, the drawn blocks with their extractions and the encoder library, then run the
+codes bench at the typical corner:
 
     make all && signoff sim signoff/gunsol.toml codes --corner tt
 
@@ -107,10 +119,13 @@ After a whole `signoff run signoff/gunsol.toml`, `make plots` redraws the datash
 from its run folders, and `tclsh doc/datasheet_rows.tcl "RUN"` refills the datasheet's row table from
 its values. A tester reads a test-mode ramp with `tclsh post/tester.tcl RECORD`.
 
-CI (`.ci/run`) builds everything from source, runs `signoff run` on signoff/gunsol.toml (the whole
-converter at every corner), on signoff/gunsol_array.toml (DRC, LVS and the extracted comparator
-of the drawn array) and on signoff/gunsol_frontend.toml (DRC, LVS and the crossings of the drawn
-frontend alone), draws the datasheet's plots from that run, prints signoff/pending and then
+CI (`.ci/run`) builds everything from source and runs `signoff run` on every configuration in
+signoff/: gunsol.toml (the whole converter at every corner), and one for each drawn block with its
+DRC, LVS and one row on the block alone, gunsol_array.toml (the extracted comparator),
+gunsol_frontend.toml (the crossings of the frontend), gunsol_bias.toml (NBIAS 35 ns after release),
+gunsol_pdshift.toml (static supply current) and gunsol_clkgen.toml (CLK to CLKC delay and CLKC
+edge). The block configurations run one after another beside the converter's, which takes the
+longest. CI then draws the datasheet's plots from the converter's run, prints signoff/pending and
 runs `make test`.
 
 Two longer runs stay out of CI and are recorded in doc/: `make crossings` runs each block's
@@ -119,7 +134,7 @@ runs the ramp with 30 fixed-seed mismatch samples and the wake with 10 at tt (do
 Both were last run on commit 53c8070, with the extracted frontend and array. `make tester-ramp` runs a test-mode ramp of the
 transistor converter through trip points 5 and 6, as drawn and with comparator 5 planted 70 mV late,
 through signoff/extra/testmode_ramp.toml, and reads both records with the tester (doc/tester.md).
-`make layout-png` redraws the pictures of the array and the frontend in doc/ from their GDS.
+`make layout-png` redraws the pictures of the drawn blocks in doc/ from their GDS.
 
 ## Layout of the tree
 
@@ -127,7 +142,7 @@ through signoff/extra/testmode_ramp.toml, and reads both records with the tester
 |---|---|
 | xschem/ | Leaf cells: ladder, preamplifier, interpolation, comparator, clock gate, PD level shifter, bias |
 | spice/ | Hand-written levels above them: frontend, comparator array, core, macro with the encoder |
-| layout/ | Magic Tcl scripts that draw the comparator array and the frontend, and the script that plots them |
+| layout/ | Magic Tcl scripts that draw the comparator array, the frontend, the bias, the PD level shifter and the clock generator, their shared drawing primitives, the finger merge and the script that plots them |
 | rtl/ | Encoder, its d_cosim wrapper and the real-number model |
 | benches/ | ngspice decks, one a bench, and the SystemVerilog testbenches of the model and logic benches |
 | post/ | Tcl measurements on the benches' transient records, the tester procedure and the plot generator |
@@ -135,5 +150,5 @@ through signoff/extra/testmode_ramp.toml, and reads both records with the tester
 | logic/ | Command of the logic bench and its record checks |
 | flow/ | The encoder's flow configuration, SDC and report reader |
 | tests/ | tcltest files and the planted faults |
-| signoff/ | Limits of the specification (locked copy), configuration and the pending list |
+| signoff/ | Limits of the specification (locked copy), the converter's and each drawn block's configuration, and the pending list |
 | doc/ | Datasheet, design review, design failures, port orders, model, logic, tester, layout, crossings, mismatch, run time, plots |

@@ -88,3 +88,55 @@ headroom that doc/layout.md gives with every finger, to the digits given there.
 The ramp and wake figures with mismatch moved, because a merged device takes one mismatch draw
 where its fingers took one each, with the same spread; the datasheet's rows are from the run of
 d42024d.
+
+## Drawn support blocks
+
+Drawing the bias, pdshift and clkgen added 75, 10 and 21 devices to every converter bench in place
+of their schematics' 33, 10 and 6. The converter's benches read the bias with its parallel fingers
+merged (40 devices), as they read the frontend, and the other two as Magic extracts them, which cost
+the codes bench about 1% at tt (`signoff sim`, 83 and 84 CPU s with and without the drawn clkgen).
+The table gives each bench's CPU seconds a run, read from /proc every 2 s during three clean-clone
+`.ci/run`s on this 8-core host: d42024d, before the support blocks were drawn (from the section
+above); 71f770d, with every block drawn; and b18d79d, which differs from 71f770d only in the
+comparator bench's capture flop, taken from the kit's layout. Between the last two runs the same
+host became 2.6 to 2.9 times slower per CPU second on every bench, so the b18d79d column stands for
+the slower host that the time-outs are sized for. The sampler missed one pd run and one frontend
+run of 71f770d.
+
+| Bench | Runs | d42024d | 71f770d | b18d79d | minutes |
+|---|---|---|---|---|---|
+| ramp, 200 MS/s, mismatch | 9 | 272 to 397 | 220 to 259 | 633 to 696 | 75 |
+| ramp, 250 MS/s, mismatch (stretch) | 9 | 241 to 329 | 205 to 230 | 653 to 748 | 75 |
+| agreement, frontend and ramp runs | 3 and 3 | 65 to 106, 276 to 364 | 21 to 168, 217 to 258 | 58 to 391, 514 to 570 | 90 |
+| pd | 2 | 289 to 311 | 221 | 593 to 608 | 55 |
+| sine | 3 | 208 to 252 | 194 to 200 | 511 to 569 | 45 |
+| frontend | 4 | 188 to 256 | 108 to 267 | 285 to 600 | 30 |
+| codes | 3 | 94 to 152 | 81 to 84 | 238 to 243 | 25 |
+| model, frontend runs and others | 3 and 9 | 64 to 117, 22 to 41 | 27 to 179, 18 to 29 | 48 to 378, 48 to 65 | 25 |
+| testmode | 3 | 55 to 63 | 45 to 66 | 105 to 113 | 20 |
+| wake, mismatch, and wake_phase | 9 and 9 | 48 to 90, 53 to 86 | 44 to 70 | 98 to 158 | 20 |
+| bias_start | 3 | 36 to 38 | 33 to 36 | 54 to 60 | 15 |
+| comparator | 4 | 23 to 41 | 17 to 37 | 57 to 64 | 5 |
+| array comparator (signoff/gunsol_array.toml) | 3 | 15 to 17 | 11 to 12 | 33 to 35 | 5 |
+| frontend_alone (signoff/gunsol_frontend.toml) | 3 | 42 to 52 | 40 to 49 | 113 to 120 | 10 |
+| bias_alone (signoff/gunsol_bias.toml) | 3 | | 11 | 24 to 26 | 2 |
+| pdshift_alone (signoff/gunsol_pdshift.toml) | 3 | | 2 to 3 | 4 to 6 | 1 |
+| clkgen_alone (signoff/gunsol_clkgen.toml) | 3 | | 23 to 25 | 59 to 61 | 4 |
+
+Every bench's minutes still hold at least twice its b18d79d time; the tightest is the frontend
+bench, whose 600 s at ss_cold is a third of its 30 minutes. The three new configurations' minutes
+were set from their first runs on the faster host, at least twice their time on a host three times
+slower.
+
+.ci/run now starts the converter's configuration and runs the five block configurations one after
+another beside it, so their DRC, LVS and short benches take cores that the converter's last long
+runs leave idle. In the run of 71f770d the whole `.ci/run` took 28.4 minutes (1,636 s from the clone
+to the tests; the converter's spec check 1,293 s and its faults 298 s), and ngspice used about
+10,700 CPU seconds, under the 40-minute bound and over the 25-minute aim. In the run of b18d79d on
+the slowed host it took 68.8 minutes (4,037 s to the tests; spec check 3,326 s, faults 646 s; the
+block configurations' spec checks 11 to 174 s each) with about 27,600 CPU seconds of ngspice, inside
+CI's 120 minutes. Both runs ended SIGNOFF PASS on all six configurations with 234 tests passed. Their
+summary tables (worst, least and greatest of every row) agree except in the comparator bench's four
+rows, which the capture flop from the kit's layout moved by 6 ps at most (resolve time at ss_cold
+1.8779 and 1.8822 ns).
+
