@@ -85,10 +85,13 @@ transition_error_mv is the largest difference over the fifteen, and transitions.
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/gunsol.toml BENCH --corner CORNER` on this tree.
-The parameters come from the schematic leaf cells and the extracted comparator array, and the SNDR
-and the model's transitions from the model in Icarus with those parameters. The transistor ramp
-simulates the schematic leaf cells with the extracted array.
+The table below comes from `signoff sim signoff/gunsol.toml BENCH --corner CORNER` on the tree
+before the frontend and the support blocks were drawn. Its parameters come from the schematic leaf
+cells and the extracted comparator array, and the SNDR and the model's transitions from the model
+in Icarus with those parameters. The transistor ramp simulates the schematic leaf cells with the
+extracted array. With every analog block drawn and extracted, the clean-clone CI run of b18d79d
+read sndr_db 25.84 to 25.90 dB and transition_error_mv 1.80 to 2.98 mV over the three corners
+(doc/datasheet.md).
 
 | Corner | sndr_db (model) | Preamplifier gain | Bandwidth | Largest threshold error | Largest offset at the input | transition_error_mv |
 |---|---|---|---|---|---|---|
