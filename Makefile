@@ -39,8 +39,8 @@ build/xschem/%.spice: xschem/%.sch
 # A Tcl error leaves no GDS behind. LVS compares each drawn block with the schematics below it,
 # so those netlists come along. A GDS is remade only when its script or the shared primitives
 # change, so that a run reading it is never left without it by another make. `drawn` makes the
-# drawings alone, for
-# a layout that is meant to fail LVS; `layout` adds the merged netlist, which needs LVS to pass.
+# drawings alone, for a layout that is meant to fail LVS; `layout` adds the netlists that are
+# extracted from them, which need LVS to pass.
 drawn: build/layout/gunsol_comparator_array.gds build/xschem/gunsol_comparator.spice \
 	build/layout/gunsol_frontend.gds build/xschem/gunsol_ladder.spice \
 	build/xschem/gunsol_preamp.spice build/xschem/gunsol_interp.spice \
@@ -57,30 +57,28 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
 	@test -s $@ || { grep -i error $(@D)/$*.log; exit 1; }
 
-# The converter's benches simulate the frontend as Magic extracts it, with the parallel fingers of
-# each transistor merged into one device with m and mult: the same nets, capacitors, widths and junctions,
-# at a third of the devices (doc/runtime.md). The frontend's own configuration keeps every finger.
+# Magic's netlist of a drawn block, written by signoff's LVS match into build/extracted.
+# $(call extract,CONFIG,CELL) in a recipe; the match fails on a layout that does not pass LVS.
+extract = signoff extract signoff/$(1).toml $(2) > $(@D)/$(2)_extract.log 2>&1 \
+	|| { cat $(@D)/$(2)_extract.log; exit 1; }
+
+# The converter's benches simulate the frontend and the bias as Magic extracts them, with the
+# parallel fingers of each transistor merged into one device with m and mult: the same nets,
+# capacitors, widths and junctions, at a third of the frontend's devices and 40 of the bias's 75
+# (doc/runtime.md). The blocks' own configurations keep every finger.
 FRONTEND_SCHEMATICS := spice/gunsol_frontend.spice build/xschem/gunsol_ladder.spice \
 	build/xschem/gunsol_preamp.spice build/xschem/gunsol_interp.spice
-build/layout/gunsol_frontend_merged.spice: build/layout/gunsol_frontend.gds $(FRONTEND_SCHEMATICS) \
-	layout/merge_fingers.tcl signoff/gunsol_frontend.toml
-	signoff extract signoff/gunsol_frontend.toml gunsol_frontend > $(@D)/gunsol_frontend_extract.log 2>&1 \
-		|| { cat $(@D)/gunsol_frontend_extract.log; exit 1; }
-	tclsh layout/merge_fingers.tcl build/extracted/gunsol_frontend.spice $@
-
-# The bias likewise: 75 extracted devices, 40 once merged. Its own configuration keeps every finger.
-build/layout/gunsol_bias_merged.spice: build/layout/gunsol_bias.gds build/xschem/gunsol_bias.spice \
-	layout/merge_fingers.tcl signoff/gunsol_bias.toml
-	signoff extract signoff/gunsol_bias.toml gunsol_bias > $(@D)/gunsol_bias_extract.log 2>&1 \
-		|| { cat $(@D)/gunsol_bias_extract.log; exit 1; }
-	tclsh layout/merge_fingers.tcl build/extracted/gunsol_bias.spice $@
+build/layout/gunsol_frontend_merged.spice: $(FRONTEND_SCHEMATICS)
+build/layout/gunsol_bias_merged.spice: build/xschem/gunsol_bias.spice
+build/layout/gunsol_%_merged.spice: build/layout/gunsol_%.gds layout/merge_fingers.tcl signoff/gunsol_%.toml
+	$(call extract,gunsol_$*,gunsol_$*)
+	tclsh layout/merge_fingers.tcl build/extracted/gunsol_$*.spice $@
 
 # The clock generator's own bench loads CLKC with the array as Magic extracts it
 ARRAY_SCHEMATICS := spice/gunsol_comparator_array.spice build/xschem/gunsol_comparator.spice
 build/layout/gunsol_comparator_array_extracted.spice: build/layout/gunsol_comparator_array.gds $(ARRAY_SCHEMATICS) \
 	signoff/gunsol_array.toml
-	signoff extract signoff/gunsol_array.toml gunsol_comparator_array > $(@D)/gunsol_comparator_array_extract.log 2>&1 \
-		|| { cat $(@D)/gunsol_comparator_array_extract.log; exit 1; }
+	$(call extract,gunsol_array,gunsol_comparator_array)
 	cp build/extracted/gunsol_comparator_array.spice $@
 
 # The frontend's picture has the array abutted above it: the frontend's top edge (y = 37.0 um) on
