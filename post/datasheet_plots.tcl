@@ -78,13 +78,11 @@ proc gunsol::plots::netlist {folder} {
         if {[regexp -nocase {^\*\s+(gunsol_\w+), extracted by } $line -> block] && [string tolower $block] in $support} {
             dict set support_extracted [string tolower $block] 1
         }
-        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] in $support} {
-            dict set found [lindex $words 1] 1
-        }
         if {[lindex $words 0] eq ".subckt"} {
-            set inside [expr {[dict exists $blocks [lindex $words 1]] ? [lindex $words 1] : ""}]
-            if {$inside ne ""} {
-                dict set found $inside 1
+            set name [lindex $words 1]
+            set inside [expr {[dict exists $blocks $name] ? $name : ""}]
+            if {$inside ne "" || $name in $support} {
+                dict set found $name 1
             }
         } elseif {[lindex $words 0] eq ".ends"} {
             set inside ""
@@ -98,7 +96,7 @@ proc gunsol::plots::netlist {folder} {
             fail "$path holds no $block"
         }
     }
-    set support_drawn [expr {[llength $support] > 0}]
+    set support_drawn 1
     foreach block $support {
         if {![dict exists $found $block] || ![dict exists $support_extracted $block]} {
             set support_drawn 0
