@@ -10,15 +10,15 @@ vidd_array vdda vdda_array 0
 
 * reference through its output impedance, then the metal that the capacitance-only extraction
 * leaves out: the macro's planned 3 um routes (0.5 Ohm each) and the frontend's own reference path
-* worked from the layout (REFP pin to the r10 joint 0.4 Ohm, REFN pin to its joint 0.6 Ohm)
+* worked from the layout (REFP pin to the r10 joint 0.44 Ohm, REFN pin to its joint 0.58 Ohm)
 vrefp refp_src 0 {vcm+0.25}
 rrefp refp_src refp_chip 10
 crefp refp_chip 0 10p
-rrefp_metal refp_chip refp 0.9
+rrefp_metal refp_chip refp 0.94
 vrefn refn_src 0 {vcm-0.25}
 rrefn refn_src refn_chip 10
 crefn refn_chip 0 10p
-rrefn_metal refn_chip refn 1.1
+rrefn_metal refn_chip refn 1.08
 
 * differential input through 100 Ohm
 vcm cm 0 {vcm}

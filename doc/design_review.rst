@@ -316,6 +316,6 @@ second host. It found six more cases.
        band lands on the r10 joint through a via array, and REFP and REFN leave as 3 um metal 3 on
        the frontend's bottom edge. The path, worked by hand in doc/layout.md, is 0.44 Ohm from REFP
        and 0.58 Ohm to REFN.
-     - Row frontend_span with 0.9 and 1.1 Ohm in series with REFP and REFN (the worked path and the
+     - Row frontend_span with 0.94 and 1.08 Ohm in series with REFP and REFN (the worked path and the
        planned 3 um macro routes): 0.99316 at ff_hot (`signoff sim signoff/gunsol.toml frontend
        --corner ff_hot`, extracted frontend).

@@ -245,8 +245,8 @@ end resistance.
 Before these bands the switch's sources and drains each met a 0.32 um metal 2 bus through one via1
 a strip, and the drain bus ran 11.5 um further to r10, about 11 Ohm in all (worked the same way).
 The macro's own REFP and REFN routes are planned at least 3 um wide with via arrays, which we count
-as 0.5 Ohm each (20 um of 3 um metal 3 and 16 vias). The frontend bench therefore places 0.9 Ohm in
-series with REFP and 1.1 Ohm with REFN, after the reference's 10 Ohm and 10 pF, so that row
+as 0.5 Ohm each (20 um of 3 um metal 3 and 16 vias). The frontend bench therefore places 0.94 Ohm in
+series with REFP and 1.08 Ohm with REFN, after the reference's 10 Ohm and 10 pF, so that row
 frontend_span includes this metal. At ff_hot, where the span is lowest, it read 0.99316 against 0.99 (`signoff sim signoff/gunsol.toml frontend --corner
 ff_hot`, extracted frontend), where the same bench without the metal had read 0.99394.
 
