@@ -87,7 +87,8 @@ the worst of the 30 ramp samples read 0.27 LSB of DNL and 0.28 LSB of INL. Once 
 its bench and the wake at ss and 125 C were run again at the crossings (commit 6402e22, every analog
 block extracted), and the wake held there. The frontend's gain and bandwidth budgets, the tail
 headroom of the dummy preamplifiers and the bias's NBIAS settling miss at some crossings, which
-signoff/pending lists. The bias's kick is sized for today's NBIAS load of about 0.27 pF: with the
+signoff/pending lists. The bias's kick is sized for today's NBIAS load, about 0.25 pF of tail
+gates and the 20 fF route estimate of gunsol_core: with the
 plan's full 1.5 pF on NBIAS (1.25 pF added to the release and short-sleep runs of a copy of the
 bias_start deck, run outside signoff and not kept, extracted bias), NBIAS is 7.0 to 9.8 mV above
 its settled value 35 ns after release, against 3 mV, which signoff/pending lists too.

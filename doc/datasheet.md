@@ -279,8 +279,9 @@ held there, and these budgets were missed:
 - NBIAS is 14.2 mV below its settled value 35 ns after release at ss and 125 C (14.6 mV after a
   10 ns sleep), and 5.3 mV above it at ff_hot with high resistors (4.8 mV after a 10 ns sleep),
   against a 3 mV budget. The wake still reads 22.5 to 27.5 ns at ss and 125 C.
-- The bias's kick is sized for today's NBIAS load of about 0.27 pF. With the plan's full 1.5 pF on
-  NBIAS it leaves NBIAS 7.0 to 9.8 mV high 35 ns after release at the three corners.
+- The bias's kick is sized for today's NBIAS load of about 0.27 pF (0.25 pF of tail gates and a
+  20 fF route estimate). With the plan's full 1.5 pF on NBIAS it leaves NBIAS 7.0 to 9.8 mV high
+  35 ns after release at the three corners.
 - The dummy preamplifiers' tails keep less than 50 mV of Vds - Vdsat at VCM 1.05 V at most
   crossings (down to -11.1 mV at ff_hot), while thresholds, gain and codes hold.
 - The frontend's bandwidth reads 388 MHz at ss and 125 C and 396 MHz at ff_hot with high resistors,

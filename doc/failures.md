@@ -276,6 +276,12 @@ the entry, judge the worse one, and hold the two to within 0.05 uA.
 gate of the ladder switch sits only 0.22 V above REFP (1.40 V), so REFP leaks 0.147 uA, within the
 1 uA of row pd_reference.
 
+**Frontend: wide-metal spacing at the reference bands.** The first 4.6 um metal 2 and metal 3
+bands of the ladder switch stood 0.34 um apart and 0.26 um from the r10 tap's via stack, which the
+metal spacing check of the script allows but the kit's rules for metal wider than 3 um do not
+(0.28 um on metal 2, 0.4 um on metal 3). The bands now keep 0.4 um between them, and the drain band
+runs over the r10 tap's stack instead of stopping short of it.
+
 ## Support blocks, drawn
 
 **pdshift: an open PD complement.** The via 2 that fed M4's gate was centred between the NMOS and
