@@ -71,13 +71,15 @@ wake and their rows use three fixed-seed mismatch samples at each corner.
 | Router violations of the encoder | 0 | 0 | | routed encoder |
 | Test-mode words on TEST_SDO at a DC input, three frames | 0 wrong | 0 wrong | every corner | extracted |
 
-The table is from one run of `.ci/run` on a clean clone of commit b18d79d, which ended SIGNOFF PASS
-on all six configurations, every planted fault caught, and 234 project tests passed.
+The table is from one run of `.ci/run` on a clean clone of commit 6b01585, which ended SIGNOFF PASS
+on all six configurations, every planted fault caught, and 234 project tests passed. Its figures are
+those of the earlier run of b18d79d but for the frontend bench, whose reference metal went from
+0.9 and 1.1 Ohm to the worked 0.94 and 1.08 Ohm (span at ff_hot 0.99316 in both).
 doc/datasheet.md gives every row at every corner, doc/layout.md each drawn block with its own
 figures, and doc/runtime.md the run time. The clean-clone run of 71f770d, which differs only in the
 comparator bench's capture flop, took 28.4 minutes on this host, under the 40-minute bound, and the
-run of b18d79d took 68.8 minutes after the same host had become 2.6 to 2.9 times slower per CPU
-second, inside CI's 120 minutes. The 25-minute aim is missed, and signoff/pending lists it.
+run of b18d79d took 68.8 minutes and that of 6b01585 60.5 minutes after the same host had become
+2.6 to 2.9 times slower per CPU second, inside CI's 120 minutes. The 25-minute aim is missed, and signoff/pending lists it.
 
 Outside CI, `make crossings` ran each block's shortest bench at the other pairings of process,
 supply, temperature, input common mode and passives (doc/crossings.md), and `make mismatch` ran 30

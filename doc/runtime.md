@@ -139,4 +139,8 @@ CI's 120 minutes. Both runs ended SIGNOFF PASS on all six configurations with 23
 summary tables (worst, least and greatest of every row) agree except in the comparator bench's four
 rows, which the capture flop from the kit's layout moved by 6 ps at most (resolve time at ss_cold
 1.8779 and 1.8822 ns).
-
+A last clean-clone run of 6b01585, which draws the T routes from one include, builds the extracted
+netlists through one Makefile recipe and gives the frontend bench its worked reference metal, took
+60.5 minutes on the slowed host (3,549 s to the tests; spec check 2,868 s, faults 623 s) and ended
+SIGNOFF PASS on all six configurations with 234 tests passed. Its values differ from those of
+b18d79d only in the frontend bench's rows.
