@@ -12,9 +12,11 @@ The gate is a latch that is open while CLK is low, so its enable changes only be
 |---|---|---|---|
 | 1 | first flop low | blocked | last code |
 | 2 | second flop low, gate enabled | blocked | last code |
-| 3 | | passes, captures the decision of edge 2 | last code |
-| 4 | | passes | last code |
+| 3 | | passes, captures the decision of edge 2 | code of the last decision before power-down |
+| 4 | | passes | code of the last decision before power-down |
 | 5 | | passes | code of the edge-2 decision |
+
+D holds its code while PD is high, but the two edges that the gate passes after PD rises also capture the comparators' last decision, and the third and fourth edges after the release put it on D, so D changes there whenever the input moved in the last cycle before PD rose.
 
 Every simulation reads the kit's own functional model of the gate, from sky130_fd_sc_hd.v and primitives.v in the PDK's verilog folder, compiled with FUNCTIONAL set and UNIT_DELAY empty. Verilator (through vlnggen, for d_cosim) and Icarus both take it. Synthesis reads the same cell from the kit's Liberty.
 
